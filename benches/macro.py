@@ -1,0 +1,394 @@
+"""Command benches of the whole Gurtick macro on transistors.
+
+    python3 benches/macro.py BENCH        BENCH: typical, conv, lsb, wake, energy, pd
+
+signoff runs it once for each corner (and each supply and temperature a row asks for) with
+SIGNOFF_HEADER (the kit's models at the corner), SIGNOFF_NETLIST (the leaf blocks), SIGNOFF_DIR,
+SIGNOFF_CORNER, SIGNOFF_VDD (analog supply), SIGNOFF_VDDD (logic supply) and SIGNOFF_TEMP set.
+Each conversion is one ngspice run of the macro (cells/gurtick.spice with the counter on kit cells
+and the ctrl's gate-level netlist co-simulated in Icarus), fed from 50 ohm sources with 50 ps
+edges, CLK at 4.7 ns and a 10 uA PMOS-output reference. The trim code is the one recorded for
+the corner in trim/codes.csv; a missing or stale record stops the bench.
+Figures are printed as `name = value`; any failed run, missing event or unreadable output exits 1.
+"""
+from __future__ import annotations
+
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from gurtick import convert, trimrecord, waves  # noqa: E402
+
+T_CLK = 4.7e-9          # system clock period of the benches
+EDGE = 50e-12           # source edges
+T_EN = 10e-9            # EN rises here
+K_HIT = 43              # the conversion is timed to CLK edge 43 (about 200 ns, after the wake)
+T_FIRST_EDGE = 1e-9     # first CLK rising edge
+LONGEST = 4.8e-9        # the longest interval a 4.7 ns CLK gives: HIT 0.1 ns before the declined edge
+COUNT_BITS = [f"count{i}" for i in range(10)]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def fail(message: str) -> None:
+    print(f"macro.py: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    vddd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls) -> "Corner":
+        need = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+        missing = [name for name in need if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+        return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"]),
+                   float(os.environ["SIGNOFF_TEMP"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                   Path(os.environ["SIGNOFF_DIR"]))
+
+
+def edge(k: int) -> float:
+    return T_FIRST_EDGE + k * T_CLK
+
+
+def hit_time(interval: float, k: int = K_HIT) -> float:
+    """HIT so that the interval to the CLK edge that ends it is `interval`. Above one period the
+    HIT falls just before edge k-1, inside the dead zone, so that edge is declined."""
+    return edge(k) - interval
+
+
+def source(name: str, node: str, points: list[tuple[float, float]]) -> str:
+    """A 50 ohm source with 50 ps edges, from (time, level) steps."""
+    pwl = ["0", f"{points[0][1]:g}"] if points[0][0] > 0 else []
+    level = points[0][1]
+    for when, new in points:
+        if when <= 0:
+            level = new
+            pwl = ["0", f"{new:g}"]
+            continue
+        pwl += [f"{when:.6e}", f"{level:g}", f"{when + EDGE:.6e}", f"{new:g}"]
+        level = new
+    return f"V{name} {node}_s 0 pwl({' '.join(pwl)})\nR{name} {node}_s {node} 50\n"
+
+
+def clock(vddd: float) -> str:
+    return (f"VCLK clk_s 0 pulse(0 {vddd:g} {T_FIRST_EDGE - EDGE / 2:.6e} {EDGE:g} {EDGE:g} {T_CLK / 2 - EDGE:.6e} {T_CLK:.6e})\n"
+            "RCLK clk_s clk 50\n")
+
+
+@dataclass
+class Run:
+    """One ngspice run of the macro."""
+    name: str
+    corner: Corner
+    code: int
+    hits: list[tuple[float, float]] = field(default_factory=list)   # (HIT rise time, width)
+    starts: list[float] = field(default_factory=list)              # START pulse times (one CLK cycle)
+    en_steps: list[tuple[float, int]] = field(default_factory=lambda: [(T_EN, 1)])
+    stop: float = 3e-6
+    stop_on_done: int = 1       # stop after this many DONE rising edges (0: run to the end)
+    ctrl: str = "cosim"         # or "cells": the ctrl on kit-cell transistors
+    extra_save: list[str] = field(default_factory=list)
+    measures: str = ""
+    tstep: str = "200p"         # print step and largest time step; edges are resolved by the step control
+
+    def deck(self) -> str:
+        c = self.corner
+        ctrl = {"cosim": "gurtick_ctrl_cosim.spice", "cells": "gurtick_ctrl.spice"}[self.ctrl]
+        folder = c.folder / self.name
+        ctrl_text = (ROOT / "build/logic" / ctrl).read_text().replace("$ROOT", str(ROOT))
+        (folder / "ctrl.spice").write_text(ctrl_text)
+        kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+        lines = [f"* gurtick macro run {self.name} at {c.name}",
+                 f".include {c.header}", f".temp {c.temp:g}", f".param vdd={c.vdd:g} vddd={c.vddd:g}", f".include {c.netlist}",
+                 f".include {ROOT / 'cells/gurtick.spice'}", f".include {ROOT / 'build/logic/gurtick_counter.spice'}",
+                 ".include ctrl.spice", f".include {kit}",
+                 f"VA vdda 0 {c.vdd:g}", f"VD vddd 0 {c.vddd:g}",
+                 "* reference: a PMOS-output 10 uA source on VDDA (the platform's), mirror of a 10 uA sink",
+                 "IREFB rg 0 10u",
+                 "XMR1 rg rg vdda vdda sg13_lv_pmos w=4u l=2u",
+                 "XMR2 iref_m rg vdda vdda sg13_lv_pmos w=4u l=2u",
+                 "VIREFM iref_m iref 0    $ ammeter of the reference current"]
+        vh = c.vddd
+        lines.append(clock(vh))
+        lines.append(source("EN", "en", [(0, 0)] + [(when, vh * level) for when, level in self.en_steps]))
+        hit_points = [(0.0, 0.0)]
+        for rise, width in self.hits:
+            hit_points += [(rise, vh), (rise + width, 0.0)]
+        lines.append(source("HIT", "hit", hit_points))
+        start_points = [(0.0, 0.0)]
+        for when in self.starts:
+            start_points += [(when, vh), (when + T_CLK, 0.0)]
+        lines.append(source("START", "start", start_points))
+        # the code is written once during the wake (CODE_WR a quarter period after edge 15)
+        lines.append(source("WR", "code_wr", [(0.0, 0.0), (edge(15) + T_CLK / 4, vh), (edge(16) + T_CLK / 4, 0.0)]))
+        for bit in range(5):
+            lines.append(source(f"C{bit}", f"code_in{bit}", [(0.0, vh if self.code >> bit & 1 else 0.0)]))
+        lines.append(source("TRIM", "trim", [(0.0, 0.0)]))
+        pins = ("vdda vddd 0 iref en hit clk start done " + " ".join(COUNT_BITS) +
+                " ovf err trim code_in0 code_in1 code_in2 code_in3 code_in4 code_wr code0 code1 code2 code3 code4"
+                " trim_ok trim_err edge")
+        lines.append(f"XDUT {pins} gurtick")
+        for node in ["done", *COUNT_BITS, "ovf", "err", "edge"]:
+            lines.append(f"XL{node} {node} 0 cparasitic c=5f")     # output pin loads
+        for bit in range(5):
+            lines.append(f"XLcode{bit} code{bit} 0 cparasitic c=5f")
+        lines.append(self.measures)
+        save = ["v(done)", *[f"v({b})" for b in COUNT_BITS], "v(ovf)", "v(err)", "v(hit)", "v(xdut.pass)", "v(xdut.rst)",
+                "v(xdut.inj)", *self.extra_save]
+        self.names = ["done", *COUNT_BITS, "ovf", "err", "hit", "pass", "rst", "inj", *[x if x.startswith("i(") else x[2:-1] for x in self.extra_save]]
+        control = [".control", "set num_threads=1", "save " + " ".join(save)]
+        if self.stop_on_done:
+            control.append(f"stop when v(done) > {vh / 2:g}")
+        control += [f"tran {self.tstep} {self.stop:.6e}", f"wrdata waves.txt {' '.join(save)}", "quit", ".endc", ".end"]
+        return "\n".join(lines + control) + "\n"
+
+    def run(self) -> waves.Waves:
+        folder = self.corner.folder / self.name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.sp").write_text(self.deck())
+        with open(folder / "run.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=3600)
+        text = (folder / "run.log").read_text(errors="replace")
+        bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+        if done.returncode != 0 or bad:
+            raise BenchError(f"ngspice failed in {folder}: {bad[:2] or 'exit ' + str(done.returncode)}")
+        return waves.read(folder / "waves.txt", self.names)
+
+
+def conversion(corner: Corner, code: int, interval: float, name: str) -> dict:
+    """One conversion after the wake: the code at DONE, the PASS pulses counted, flags and times."""
+    t_hit = hit_time(interval)
+    run = Run(name, corner, code, hits=[(t_hit, 10e-9)])
+    w = run.run()
+    vh = corner.vddd
+    dones = waves.crossings(w, "done", vh / 2, True, after=t_hit)
+    if not dones:
+        raise BenchError(f"{name}: no DONE after the HIT at {t_hit * 1e9:.1f} ns (run ended at {w.time[-1] * 1e9:.0f} ns)")
+    t_done = dones[0]
+    count = waves.bits_at(w, COUNT_BITS, t_done, vh)
+    passes = waves.crossings(w, "pass", corner.vdd / 2, True, after=t_hit)
+    passes = [t for t in passes if t < t_done]
+    if waves.value_at(w, "ovf", t_done) > vh / 2 or waves.value_at(w, "err", t_done) > vh / 2:
+        raise BenchError(f"{name}: OVF or ERR raised at DONE (count {count})")
+    period = (passes[10] - passes[0]) / 10 if len(passes) > 10 else float("nan")
+    return {"count": count, "passes": len(passes), "t_hit": t_hit, "t_done": t_done, "loop": period}
+
+
+def record_code(corner: Corner) -> int:
+    try:
+        return trimrecord.code_for(ROOT, corner.name)
+    except trimrecord.TrimRecordError as error:
+        raise BenchError(str(error)) from None
+
+
+def many(corner: Corner, code: int, intervals: list[float], jobs: int = 3) -> dict[float, dict]:
+    with ThreadPoolExecutor(jobs) as pool:
+        futures = {i: pool.submit(conversion, corner, code, i, f"t{i * 1e9:g}ns") for i in intervals}
+        return {i: f.result() for i, f in futures.items()}
+
+
+def figures_from_codes(results: dict[float, dict]) -> tuple[convert.Calibration, dict[float, float]]:
+    counts = {i: r["count"] for i, r in results.items()}
+    cal = convert.calibrate(counts[4e-9], counts[2e-9])
+    return cal, {i: convert.error_lsb(n, i, cal) for i, n in counts.items()}
+
+
+def bench_typical(corner: Corner) -> None:
+    code = record_code(corner)
+    intervals = [0.3e-9, 1e-9, 2e-9, 3e-9, 4e-9, LONGEST]
+    results = many(corner, code, intervals, jobs=int(os.environ.get("MACRO_JOBS", "6")))
+    cal, errors = figures_from_codes(results)
+    for i in intervals:
+        print(f"count_{i * 1e9:g}ns = {results[i]['count']}")
+        print(f"passes_{i * 1e9:g}ns = {results[i]['passes']}")
+        print(f"err_{i * 1e9:g}ns_lsb = {errors[i]:.3f}")
+    print(f"lsb_ps = {cal.a_s * 1e12:.3f}")
+    print(f"trim_code = {code}")
+    print(f"max_abserr_lsb = {max(abs(e) for e in errors.values()):.3f}")
+
+
+def bench_conv(corner: Corner) -> None:
+    code = record_code(corner)
+    intervals = [0.3e-9, 2e-9, 4e-9, LONGEST]
+    results = many(corner, code, intervals, jobs=int(os.environ.get("MACRO_JOBS", "4")))
+    cal, errors = figures_from_codes(results)
+    counts = [results[i]["count"] for i in intervals]
+    for i in intervals:
+        print(f"count_{i * 1e9:g}ns = {results[i]['count']}")
+    print(f"abserr_0p3_lsb = {abs(errors[0.3e-9]):.3f}")
+    print(f"abserr_5_lsb = {abs(errors[LONGEST]):.3f}")
+    print(f"min_code_step = {min(b - a for a, b in zip(counts, counts[1:]))}")
+    r = results[LONGEST]
+    print(f"t_conv_5ns_us = {(r['t_done'] - r['t_hit']) * 1e6:.4f}")
+
+
+def bench_lsb(corner: Corner) -> None:
+    code = record_code(corner)
+    results = many(corner, code, [4e-9, 2e-9], jobs=2)
+    n, n_half = results[4e-9]["count"], results[2e-9]["count"]
+    cal = convert.calibrate(n, n_half)
+    print(f"n_4ns = {n}")
+    print(f"n_2ns = {n_half}")
+    print(f"lsb_ps = {cal.a_s * 1e12:.3f}")
+    loop = results[4e-9]["loop"]
+    if loop != loop:
+        raise BenchError("fewer than 11 passes in the 4 ns conversion: no loop delay")
+    print(f"loop_delay_ns = {loop * 1e9:.4f}")
+
+
+def integrate(w: waves.Waves, name: str, start: float, end: float) -> float:
+    """Integral of a vector over [start, end] (trapezoids on the run's own time points)."""
+    t, v = w.time, w[name]
+    if not (t[0] <= start < end <= t[-1]):
+        raise BenchError(f"window {start:g} to {end:g} s is not inside the run")
+    total = 0.0
+    for i in range(len(t) - 1):
+        a, b = max(t[i], start), min(t[i + 1], end)
+        if b > a:
+            total += (b - a) * (waves.value_at(w, name, a) + waves.value_at(w, name, b)) / 2
+    return total
+
+
+def bench_wake(corner: Corner) -> None:
+    """Power-up with EN low, a first enable in which the code is written, a power-down, and the
+    enable that is measured: the code must be kept, the ring must count no pass while idle, and a
+    conversion started 195 ns after EN must equal one started long after it."""
+    code = record_code(corner)
+    t_off, t_on = 220e-9, 320e-9
+    interval = 2e-9
+    k_early = round((t_on + 195e-9 - T_FIRST_EDGE) / T_CLK)
+    k_late = k_early + 100
+    runs = {}
+    with ThreadPoolExecutor(2) as pool:
+        for label, k in (("early", k_early), ("late", k_late)):
+            run = Run(f"wake_{label}", corner, code, hits=[(hit_time(interval, k), 10e-9)], en_steps=[(T_EN, 1), (t_off, 0), (t_on, 1)],
+                      stop=t_on + 4e-6, extra_save=["v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(code4)"])
+            runs[label] = (run, pool.submit(run.run), k)
+        got = {label: (run, future.result(), k) for label, (run, future, k) in runs.items()}
+    vh = corner.vddd
+    codes, t_valid = {}, None
+    for label, (run, w, k) in got.items():
+        t_hit = hit_time(interval, k)
+        dones = waves.crossings(w, "done", vh / 2, True, after=t_hit)
+        if not dones:
+            raise BenchError(f"wake_{label}: no DONE after the HIT at {t_hit * 1e9:.1f} ns")
+        codes[label] = waves.bits_at(w, COUNT_BITS, dones[0], vh)
+        if label == "early":
+            arms = waves.crossings(w, "rst", vh / 2, False, after=t_on)
+            if not arms or arms[0] > t_hit:
+                raise BenchError(f"wake: the macro was not armed before the HIT at {(t_hit - t_on) * 1e9:.0f} ns after EN")
+            t_valid = arms[0] - t_on
+            idle = [t for t in waves.crossings(w, "pass", corner.vdd / 2, True, after=t_on) if t < t_hit]
+            kept = waves.bits_at(w, [f"code{i}" for i in range(5)], t_on + 150e-9, corner.vdd)
+    print(f"code_early = {codes['early']}")
+    print(f"code_late = {codes['late']}")
+    print(f"idle_passes = {len(idle)}")
+    print(f"code_kept_errors = {int(kept != code)}")
+    # a first conversion that differs from a settled one by more than 1 LSB is not valid
+    valid = abs(codes["early"] - codes["late"]) <= 1
+    print(f"first_code_diff = {abs(codes['early'] - codes['late'])}")
+    print(f"t_valid_ns = {t_valid * 1e9 if valid else 1e4:.2f}")
+
+
+def ctrl_energy_per_cycle(corner: Corner) -> float:
+    """The ctrl's energy per CLK cycle, armed and clocked, on kit-cell transistors (the macro runs
+    co-simulate the ctrl, which draws no supply current there)."""
+    folder = corner.folder / "ctrl_energy"
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    vh = corner.vddd
+    start, cycles = 200e-9, 10
+    deck = "\n".join([
+        f"* ctrl energy per cycle at {corner.name}", f".include {corner.header}", f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g} vddd={vh:g}", f".include {ROOT / 'build/logic/gurtick_ctrl.spice'}", f".include {kit}",
+        f"VD vdd 0 {vh:g}", clock(vh), source("RN", "rstn", [(0, 0), (5e-9, vh)]),
+        "Vz z 0 0",
+        "XC clk rstn z z z z z z z z z z z z z z z z rst clr done ovf err load tok terr tsel t0 t1 t2 t3 t4 vdd 0 gurtick_ctrl",
+        ".control", "set num_threads=1", "save i(VD)", f"tran 50p {start + cycles * T_CLK:.6e}",
+        f"meas tran q integ i(VD) from={start:.6e} to={start + cycles * T_CLK:.6e}", "print q", "quit", ".endc", ".end"])
+    (folder / "run.sp").write_text(deck + "\n")
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=3600)
+    text = (folder / "run.log").read_text(errors="replace")
+    values = [line.split("=")[1].split()[0] for line in text.splitlines() if line.strip().startswith("q ") and "=" in line]
+    if done.returncode != 0 or not values:
+        raise BenchError(f"the ctrl energy run failed: see {folder}/run.log")
+    return -float(values[-1]) * vh / cycles
+
+
+def bench_energy(corner: Corner) -> None:
+    code = record_code(corner)
+    t_hit = hit_time(LONGEST)
+    run = Run("energy", corner, code, hits=[(t_hit, 10e-9)], extra_save=["i(VA)", "i(VD)", "i(VIREFM)"])
+    with ThreadPoolExecutor(2) as pool:
+        future_w = pool.submit(run.run)
+        future_e = pool.submit(ctrl_energy_per_cycle, corner)
+        w, e_cycle = future_w.result(), future_e.result()
+    dones = waves.crossings(w, "done", corner.vddd / 2, True, after=t_hit)
+    if not dones:
+        raise BenchError("energy: no DONE after the HIT")
+    t_done = dones[0]
+    e_a = -integrate(w, "i(va)", t_hit, t_done) * corner.vdd
+    e_d = -integrate(w, "i(vd)", t_hit, t_done) * corner.vddd
+    e_ref = integrate(w, "i(virefm)", t_hit, t_done) * corner.vdd
+    cycles = (t_done - t_hit) / T_CLK
+    e_ctrl = e_cycle * cycles
+    total = e_a + e_d + e_ref + e_ctrl
+    print(f"e_vdda_pj = {e_a * 1e12:.2f}")
+    print(f"e_vddd_counter_pj = {e_d * 1e12:.2f}")
+    print(f"e_ctrl_estimate_pj = {e_ctrl * 1e12:.2f}")
+    print(f"e_ref_pj = {e_ref * 1e12:.2f}")
+    print(f"logic_share_pct = {100 * (e_d + e_ctrl) / total:.1f}")
+    print(f"t_conv_us = {(t_done - t_hit) * 1e6:.4f}")
+    print(f"e_conv_5ns_pj = {total * 1e12:.2f}")
+
+
+def bench_pd(corner: Corner) -> None:
+    """EN low, CLK running, the ctrl on kit-cell transistors: the average current drawn from
+    VDDA, VDDD and the reference over the last 20 ns of a 60 ns run."""
+    run = Run("pd", corner, 0, en_steps=[], stop=60e-9, stop_on_done=0, ctrl="cells",
+              extra_save=["i(VA)", "i(VD)", "i(VIREFM)"], tstep="100p")
+    w = run.run()
+    t0, t1 = 40e-9, 60e-9
+    i_a = -integrate(w, "i(va)", t0, t1) / (t1 - t0)
+    i_d = -integrate(w, "i(vd)", t0, t1) / (t1 - t0)
+    i_r = integrate(w, "i(virefm)", t0, t1) / (t1 - t0)
+    print(f"i_vdda_ua = {i_a * 1e6:.4f}")
+    print(f"i_vddd_ua = {i_d * 1e6:.4f}")
+    print(f"i_ref_ua = {i_r * 1e6:.4f}")
+    print(f"i_pd_ua = {(i_a + i_d + abs(i_r)) * 1e6:.4f}")
+
+
+BENCHES = {"typical": bench_typical, "conv": bench_conv, "lsb": bench_lsb, "wake": bench_wake, "energy": bench_energy, "pd": bench_pd}
+
+
+
+def main(argv: list[str]) -> None:
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        fail(f"usage: macro.py {{{','.join(BENCHES)}}}")
+    try:
+        BENCHES[argv[1]](Corner.from_environment())
+    except (BenchError, waves.WaveError, convert.ConversionError if hasattr(convert, "ConversionError") else ValueError) as error:
+        fail(str(error))
+
+
+if __name__ == "__main__":
+    main(sys.argv)

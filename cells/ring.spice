@@ -1,0 +1,63 @@
+* ring: merge OR(INJ, FB) and twelve identical inverting current-starved stages.
+* The pulse signal is high-going; node n0 (merge output) and every even stage output rest low,
+* every odd stage output rests high. CLR holds each node at its resting level.
+* Stage: starving PMOS (gate VBP) and NMOS (gate VBN) around a small trip-point inverter.
+
+.subckt ring_stage IN OUT VBN VBP VDDA_SW VSS
+* A starved inverter sets the delay on node s; two small unstarved inverters restore sharp edges,
+* so that a pulse or gap of about one stage delay still passes whole. Inverting overall.
+XSP sp VBP VDDA_SW VDDA_SW sg13_lv_pmos w=2.8u l=1u   $ starving PMOS: 0.93x the VBP diode (5 uA), 4.7 uA; with the NMOS below the two edges of a stage take about the same time
+XIP s IN sp VDDA_SW sg13_lv_pmos w=1u l=0.13u         $ trip-point PMOS: 2x the NMOS width puts V_M near VDD/2
+XIN s IN sn VSS sg13_lv_nmos w=0.5u l=0.13u           $ trip-point NMOS
+XSN sn VBN VSS VSS sg13_lv_nmos w=1.5u l=1u           $ starving NMOS: 3x a VBN diode unit (2.5 uA), 7.5 uA: the N edge has the smaller charge-sharing jump
+* completion: once the restoring inverter has tripped (t changed), an unstarved series pair
+* finishes s (and the starver's drain node behind it) to the rail, so the next edge starts from
+* the same state whatever the pulse width; the pair opens as soon as IN moves again.
+XFN1 s IN f1 VSS sg13_lv_nmos w=0.3u l=0.13u          $ completion pull-down, series with t: minimum devices suffice
+XFN2 f1 t VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XFP1 s IN f2 VDDA_SW sg13_lv_pmos w=0.3u l=0.13u      $ completion pull-up, series with t
+XFP2 f2 t VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u
+XCS s VSS cparasitic c=0.5f                           $ wire estimate inside the stage
+XAP t s VDDA_SW VDDA_SW sg13_lv_pmos w=1u l=0.13u     $ restoring inverter: its gate is most of the load of s
+XAN t s VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XBP OUT t VDDA_SW VDDA_SW sg13_lv_pmos w=1u l=0.13u   $ output inverter drives the next stage
+XBN OUT t VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XCW OUT VSS cparasitic c=1f                           $ wire estimate: about 10 um of Metal2 to the next stage
+.ends ring_stage
+
+.subckt ring INJ FB OUT CLR VBN VBP VDDA_SW VSS
+* merge: NOR2 then inverter, unstarved and small
+XM1 m1 INJ VDDA_SW VDDA_SW sg13_lv_pmos w=1u l=0.13u  $ NOR2 series PMOS, 2x NMOS width
+XM2 nor FB m1 VDDA_SW sg13_lv_pmos w=1u l=0.13u
+XM3 nor INJ VSS VSS sg13_lv_nmos w=0.3u l=0.13u        $ NOR2 parallel NMOS, minimum practical width
+XM4 nor FB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XM5 n0 nor VDDA_SW VDDA_SW sg13_lv_pmos w=0.6u l=0.13u $ merge inverter drives stage 1
+XM6 n0 nor VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XS1 n0 n1 VBN VBP VDDA_SW VSS ring_stage
+XS2 n1 n2 VBN VBP VDDA_SW VSS ring_stage
+XS3 n2 n3 VBN VBP VDDA_SW VSS ring_stage
+XS4 n3 n4 VBN VBP VDDA_SW VSS ring_stage
+XS5 n4 n5 VBN VBP VDDA_SW VSS ring_stage
+XS6 n5 n6 VBN VBP VDDA_SW VSS ring_stage
+XS7 n6 n7 VBN VBP VDDA_SW VSS ring_stage
+XS8 n7 n8 VBN VBP VDDA_SW VSS ring_stage
+XS9 n8 n9 VBN VBP VDDA_SW VSS ring_stage
+XS10 n9 n10 VBN VBP VDDA_SW VSS ring_stage
+XS11 n10 n11 VBN VBP VDDA_SW VSS ring_stage
+XS12 n11 OUT VBN VBP VDDA_SW VSS ring_stage
+* CLR: clamps to the resting levels (odd nodes high, even nodes low)
+XCI clrb CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u       $ CLR inverter
+XCP clrb CLR VDDA_SW VDDA_SW sg13_lv_pmos w=0.6u l=0.13u
+XK1 n1 clrb VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u  $ clamp: outdrives a starved stage by far
+XK2 n2 CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XK3 n3 clrb VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u
+XK4 n4 CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XK5 n5 clrb VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u
+XK6 n6 CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XK7 n7 clrb VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u
+XK8 n8 CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XK9 n9 clrb VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u
+XK10 n10 CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XK11 n11 clrb VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u
+XK12 OUT CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends ring

@@ -1,0 +1,38 @@
+"""Tests of the macro benches' own arithmetic (benches/macro.py): stimulus timing and integration."""
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import macro  # noqa: E402
+from gurtick import waves  # noqa: E402
+
+
+def test_hit_time_sets_the_interval():
+    # the interval is from HIT to the CLK edge k: 0.3 ns before edge 43, and 4.8 ns before it
+    assert macro.edge(43) - macro.hit_time(0.3e-9) == pytest.approx(0.3e-9, abs=1e-18)
+    assert macro.edge(43) - macro.hit_time(4.8e-9) == pytest.approx(4.8e-9, abs=1e-18)
+    # the longest interval puts HIT 0.1 ns before the previous edge (declined, inside the dead zone)
+    assert macro.edge(42) - macro.hit_time(macro.LONGEST) == pytest.approx(0.1e-9, abs=1e-18)
+
+
+def test_source_steps():
+    text = macro.source("HIT", "hit", [(0.0, 0.0), (1e-9, 1.2), (3e-9, 0.0)])
+    assert "RHIT hit_s hit 50" in text
+    words = text.split("pwl(")[1].split(")")[0].split()
+    values = [float(x) for x in words]
+    # pairs: 0 0, 1n 0, 1.05n 1.2, 3n 1.2, 3.05n 0: a rising then a falling 50 ps edge
+    assert values == pytest.approx([0, 0, 1e-9, 0, 1.05e-9, 1.2, 3e-9, 1.2, 3.05e-9, 0])
+
+
+def test_integrate_known_area_and_window(tmp_path):
+    path = tmp_path / "i.txt"
+    # a current of 2 uA from 0 to 10 ns, then 0: 20 fC over the whole run, 10 fC over 0..5 ns
+    rows = [(0.0, 2e-6), (10e-9, 2e-6), (10.001e-9, 0.0), (20e-9, 0.0)]
+    path.write_text("\n".join(f"{t:.9e} {v:.6e}" for t, v in rows) + "\n")
+    w = waves.read(path, ["i(va)"])
+    assert macro.integrate(w, "i(va)", 0.0, 20e-9) == pytest.approx(20e-15, rel=1e-3)
+    assert macro.integrate(w, "i(va)", 0.0, 5e-9) == pytest.approx(10e-15, rel=1e-6)
+    with pytest.raises(macro.BenchError):
+        macro.integrate(w, "i(va)", 5e-9, 30e-9)

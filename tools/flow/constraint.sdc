@@ -1,0 +1,40 @@
+# Constraints of the Gurtick logic (top gurtick_logic) for the stock OpenROAD flow and its timing
+# reports (tools/flow/run.sh, tools/flow/report.tcl).
+current_design gurtick_logic
+
+# CLK at the shortest period the specification allows (3.5 ns); the platform's 4.7 ns then has
+# 1.2 ns more.
+set clk_period 3.5
+create_clock -name clk -period $clk_period [get_ports CLK]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [all_clocks]
+}
+set_clock_uncertainty -setup 0.10 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
+
+# 5% on-chip variation on cells and nets.
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Ports: driven by a buf_4, loaded with 10 fF.
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.010 [all_outputs]
+
+# Synchronous platform inputs: 30% of the period outside, changing no earlier than the clock edge.
+set sync_in [get_ports {START TRIM CODE_WR}]
+set_input_delay -clock clk -max [expr {0.3 * $clk_period}] $sync_in
+set_input_delay -clock clk -min 0.0 $sync_in
+
+# Outputs registered on CLK: 30% of the period outside, no hold time needed outside.
+set sync_out [get_ports {RST CLR DONE OVF ERR LOAD TRIM_OK TRIM_ERR TSEL TRIAL[*]}]
+set_output_delay -clock clk -max [expr {0.3 * $clk_period}] $sync_out
+set_output_delay -clock clk -min 0.0 $sync_out
+
+# Asynchronous inputs: FIRED and PASS from the analog side enter 2-flop synchronisers, RST_N from
+# the power switch resets every flip-flop. Bound to one period, with no hold check.
+set async_in [get_ports {RST_N FIRED PASS}]
+set_max_delay $clk_period -ignore_clock_latency -from $async_in
+set_false_path -hold -from $async_in
+
+# COUNT comes from the ripple counter, which PASS and its own bits clock (no clock defined): the
+# platform reads it once DONE is high, so it carries no CLK timing.

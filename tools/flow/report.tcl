@@ -1,0 +1,30 @@
+# Timing of the routed Gurtick logic at one corner, as sign-off reads it: one corner's Liberty
+# loaded, parasitics extracted from the routed layout with the platform's RC rules, the SDC (with
+# its 5% derate) read with the clock tree built, clocks propagated.
+# Environment: GURTICK_ODB (the routed database), GURTICK_SDC, GURTICK_LIB (the corner's Liberty),
+# GURTICK_RCX (RC rules), GURTICK_CORNER (name in the printed lines).
+# Prints lines "FIGURE setup_slack_ns X" and "FIGURE hold_slack_ns X", then the worst paths.
+foreach v {GURTICK_ODB GURTICK_SDC GURTICK_LIB GURTICK_RCX GURTICK_CORNER} {
+  if {![info exists ::env($v)] || $::env($v) eq ""} { error "report.tcl: $v is not set" }
+}
+read_db $::env(GURTICK_ODB)
+read_liberty $::env(GURTICK_LIB)
+extract_parasitics -ext_model_file $::env(GURTICK_RCX)
+set ::clock_tree_built 1
+read_sdc $::env(GURTICK_SDC)
+set_propagated_clock [all_clocks]
+
+report_parasitic_annotation
+check_setup -verbose
+
+# Worst slack in the user's unit (ns); a check with no constrained path has none to print.
+foreach {name side} {setup_slack_ns max hold_slack_ns min} {
+  set slack [sta::time_sta_ui [sta::worst_slack_cmd $side]]
+  if {abs($slack) > 1e6} { error "report.tcl: no constrained path for $name" }
+  puts [format "FIGURE %s %.4f" $name $slack]
+}
+puts "corner $::env(GURTICK_CORNER)"
+report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -digits 3
+report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout} -digits 3
+report_tns
+report_check_types -max_slew -max_capacitance -max_fanout -violators

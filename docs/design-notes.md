@@ -1,0 +1,103 @@
+# Design notes
+
+Design failures met while building the first cut of the macro, each with its cause and fix, and
+the figures the next round starts from. Every figure names the run that made it. "build/dev" runs
+are development decks of the blocks (ideal bias sources where said), not sign-off benches; the
+commands of the sign-off benches are in README.md.
+
+## Figures to start the next round from
+
+### Noise against energy (typical, estimate from .noise)
+
+`python3 tools/ring_noise.py --corner typical` (2026-12-21), one ring stage of cells/ring.spice
+biased as in the dac, loaded by the next stage. ngspice has no periodic noise analysis: these are
+estimates from .noise at the ramp's mid-point and from a transient for the slope, and say so.
+
+| stage current and node capacitance | white width noise at 5 ns | with the starvers' 1/f (from 1 Hz) | ring energy per 5 ns conversion | FOM |
+|---|---|---|---|---|
+| 0.5x (no added C; loop 11.9 ns) | 16.6 LSB | 29.1 LSB | 95.9 pJ | -152.4 dBc/Hz |
+| 1x (the cut) | 8.0 LSB | 13.5 LSB | 81.7 pJ | -154.5 dBc/Hz |
+| 2x (+3.65 fF on s) | 5.1 LSB | 10.0 LSB | 95.7 pJ | -157.8 dBc/Hz |
+| 4x (+10.4 fF on s) | 3.2 LSB | 7.5 LSB | 121.2 pJ | -160.8 dBc/Hz |
+
+Jitter per edge 2.7 ps rms (white). The row asks for 2 LSB at 5 ns: the cut is about 7x off. Two
+findings for the next round: (1) the starvers' own 1/f noise dominates, because a slow error of one
+starver moves the same edge on every pass and grows as n, not as the square root of n; more current
+does not cure it (4x still leaves about 6.8 LSB of 1/f), only much more starver gate area does, or
+a short time since the two-point calibration; (2) most of the ring's energy is crowbar current in the
+restoring inverter on the slow ramp (25 fC drawn per stage per pass, 5 fC of it into node s). The
+starvers sit at gm/ID of about 10 here, where the plan asks for about 4.
+
+### Drift of a with VDD (typical)
+
+See the section "a over supply" below: measured with the lsb bench at typical.
+
+## Design failures, cause and fix
+
+1. **Merge NOR2 miswired.** The first cut put both series PMOS drains on the NOR output, so FB could
+   not pull the merge up once INJ fell: the pulse went round once and died. Fix: the first PMOS
+   drains onto the series node. (build/dev loop deck, typical.)
+2. **Ring filled on the first passes.** A first cut of 12 plain starved inverters at 10 uA gave a
+   3.8 ns loop: a 3 ns pulse left an 0.8 ns gap, and the slow (1.2 ns) starved edges swallowed it:
+   the ring filled. Fix: currents set for a loop near 7 ns, and two small restoring inverters after
+   each starved inverter so edges are sharp and a gap of one stage delay still passes.
+3. **Shrink element far too slow.** With 0.6 ns edges on its node x, a was the difference of two
+   0.6 ns delays and swung by hundreds of ps with the code. Fix: x kept near 3 fF with a strong
+   unstarved pull-up, so a is set by the VBS-starved pull-down alone (tens of ps).
+4. **Bias lines kicked by the starvers.** Each edge couples through the starvers' gate-drain
+   capacitance into VBN, VBP and VBS (40 mV on VBS with 3 fF of wire). Because the lines recover in
+   tens of ns, the leading and trailing edges of a pulse saw different biases and a varied from pass
+   to pass by up to 100 ps (build/dev dloop runs with the dac against ideal bias sources: with
+   ideal sources the width was steady to within a few ps). Fix so far: MIM capacitors on the three
+   lines (384, 600 and 294 fF) and the shrink's pull-up taken off the shared VBP line. Not cured:
+   with the dac, a still wanders by 10 to 40 ps over the first five passes and by about 10 ps later
+   (dloop runs of 2026-12-21, codes 0 to 31). This is the main open fault of the cut; the next round
+   needs stiffer bias lines (larger diode currents or a replica buffer, which brings a stability
+   row) or starvers that do not kick them (current steering in the shrink element).
+5. **VBP slewed for 165 ns at wake.** Its decoupling capacitor went to VDDA_SW, so VBP rose with the
+   rail and the 5 uA diode leg had to pull it down. Fix: capacitor to VSS; the diode then pulls VBP
+   up with its full current at once.
+6. **The unit-reference line settled in 40 ns (tau).** 47 unit PMOS of w=0.5 l=2 um on a 0.5 uA
+   leg. Fix: w=0.3 l=1 um units on a 1.6 uA leg.
+7. **Slow tail on the starved node.** After the restoring inverter tripped, node s crept to the
+   rail for another 1 to 2 ns (the starver's drain node shares its charge), so the next edge started
+   from a level that depended on the pulse width: a rose from 75 to 357 ps as the pulse shrank from
+   5 to 2 ns (build/dev ideal-bias loop, typical). Fix: a completion pair in each stage (series
+   devices on IN and t) that finishes s to the rail once t has switched.
+8. **Unequal edges in a stage.** The N edge took 724 ps and the P edge 439 ps (the PMOS starver's
+   large drain dumps charge into s), so inside the ring a 1 ns pulse alternated between 1.06 and
+   0.77 ns and died. Fix: NMOS starver 3x a VBN unit, PMOS starver 0.93x the VBP diode: 506 and
+   559 ps (build/dev stage runs, typical).
+9. **Several rings in one deck.** Five rings side by side in one ngspice run gave widths that rose
+   and fell by 30 to 60 ps a pass; the same ring alone held its width to a few ps at reltol 1e-4
+   and 1e-5. The shared time step of unrelated circuits spoils the timing accuracy; every bench
+   simulates one ring a run.
+10. **The synthesised logic on transistors is too slow.** 209 kit cells took 12 minutes for 100 ns
+    in ngspice; a conversion lasts about 2 us. Fix: the ripple counter stays on kit-cell transistors
+    (it sees PASS and any runt); the ctrl runs as its gate-level netlist in Icarus through d_cosim,
+    behind kit buffer cells on transistors. The energy bench adds the ctrl's energy from a
+    transistor run of its netlist, and says it is an estimate. The power-down bench uses the ctrl on
+    transistors (a short run).
+11. **Former's dead zone too long (0.26 ns typical, over 0.375 ns slow).** Eight short gates and a
+    loaded latch node on the hit path scaled 2.3x from fast to slow. Fix: the enable latch closes
+    several gates into the clock chain so the short-gate terms cancel, and a long-channel stage sets
+    the rest (T_dz 0.20 to 0.25 ns at every corner, deadzone bench).
+12. **Former stop decided too close to the clock.** With the stop gate two gates after the enable
+    latch, a late decision delayed the stop by 46 ps. Fix: the stop gate takes the clock four gates
+    after the latch closes (worst width error 1.1 ps typical, 5.6 ps slow).
+13. **T0 from short-channel gates moved 2.3x over the corners.** Fix: T0 and T_dz from long-channel
+    stages (l = 0.85 to 1.75 um), which move less than about 10 % (T0 0.61 to 0.74 ns).
+14. **Logic synthesis: ports reordered.** read_slang reorders the top's ports; the SPICE converter
+    takes the order from the synthesis script and fails unless every port is named once.
+15. **Logic bench races.** DONE's time was read in the step it rose; START changed exactly on a clock
+    edge. Fix: inputs change a quarter period after the edge; times are taken when `wait` returns.
+16. **Stale synchronisers under clock gating.** The synchroniser of FIRED, PASS and PASSED froze
+    while the clock was gated, so a re-arm could see old values. Fix: their second stage is cleared
+    while RST or CLR is held.
+17. **Noise estimate: bias-line noise 11x too low.** A 1 kohm noiseless filter used to separate the
+    local noise loaded VBN at AC. Fix: drive the filter from a unity VCVS.
+
+## a over supply
+
+Recorded in README.md's results table from the lsb bench at typical (1.08 and 1.32 V, -40 and
+105 C), when it has run; see signoff/pending for its state.
