@@ -5,12 +5,14 @@
 # make trim CORNER=typical|slow|fast   trim search on transistors, recorded in trim/codes.csv
 # make tables     gm/ID and delay tables of the sg13_lv devices (tables/)
 # make noise      jitter estimate of a ring stage from .noise, and the noise-energy trade
+# make lsb, make conv   the long benches (several core-hours), not run in CI
 SHELL := /bin/bash
 PYTHON ?= python3
 CORNER ?= typical
+CORNERS ?= typical,slow,fast
 COMMA := ,
 
-.PHONY: all logic test pytest signoff typical trim tables noise model layout clean
+.PHONY: all logic test pytest signoff typical trim lsb conv tables noise model layout clean
 
 all: logic
 
@@ -36,6 +38,10 @@ trim: logic
 
 tables:
 	$(PYTHON) tools/tables.py
+
+# the long benches, outside CI; their figures are recorded in README.md
+lsb conv: logic
+	GURTICK_LONG=1 signoff sim signoff/gurtick.toml $@ --corner $(CORNERS) --out build/signoff/$@-long
 
 noise:
 	$(PYTHON) tools/ring_noise.py --corner typical

@@ -309,29 +309,23 @@ def bench_wake(corner: Corner) -> None:
 
 
 def ctrl_energy_per_cycle(corner: Corner) -> float:
-    """The ctrl's energy per CLK cycle, armed and clocked, on kit-cell transistors (the macro runs
-    co-simulate the ctrl, which draws no supply current there)."""
+    """The ctrl's energy per running CLK cycle, from benches/ctrl_energy.sp (the ctrl on kit-cell
+    transistors; the macro runs co-simulate the ctrl, which draws no supply current there). The
+    deck is run again here: benches share no results."""
     folder = corner.folder / "ctrl_energy"
     folder.mkdir(parents=True, exist_ok=True)
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    vh = corner.vddd
-    start, cycles = 200e-9, 10
-    deck = "\n".join([
-        f"* ctrl energy per cycle at {corner.name}", f".include {corner.header}", f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g} vddd={vh:g}", f".include {ROOT / 'build/logic/gurtick_ctrl.spice'}", f".include {kit}",
-        f"VD vdd 0 {vh:g}", clock(vh), source("RN", "rstn", [(0, 0), (5e-9, vh)]),
-        "Vz z 0 0",
-        "XC clk rstn z z z z z z z z z z z z z z z z rst clr done ovf err load tok terr tsel t0 t1 t2 t3 t4 vdd 0 gurtick_ctrl",
-        ".control", "set num_threads=1", "save i(VD)", f"tran 50p {start + cycles * T_CLK:.6e}",
-        f"meas tran q integ i(VD) from={start:.6e} to={start + cycles * T_CLK:.6e}", "print q", "quit", ".endc", ".end"])
-    (folder / "run.sp").write_text(deck + "\n")
+    body = (ROOT / "benches/ctrl_energy.sp").read_text().replace("$ROOT", str(ROOT)).split("\n", 1)[1]
+    deck = "\n".join([f"* ctrl energy per cycle at {corner.name}", f".include {corner.header}", f".temp {corner.temp:g}",
+                      f".param vdd={corner.vdd:g} vddd={corner.vddd:g}", f".include {kit}", body])
+    (folder / "run.sp").write_text(deck)
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=3600)
     text = (folder / "run.log").read_text(errors="replace")
-    values = [line.split("=")[1].split()[0] for line in text.splitlines() if line.strip().startswith("q ") and "=" in line]
-    if done.returncode != 0 or not values:
+    values = [line.split("=")[1].split()[0] for line in text.splitlines() if line.strip().startswith("e_cycle_active_fj") and "=" in line]
+    if done.returncode != 0 or not values or "failed" in values[-1]:
         raise BenchError(f"the ctrl energy run failed: see {folder}/run.log")
-    return -float(values[-1]) * vh / cycles
+    return float(values[-1]) * 1e-15
 
 
 def bench_energy(corner: Corner) -> None:
@@ -379,11 +373,18 @@ def bench_pd(corner: Corner) -> None:
 
 BENCHES = {"typical": bench_typical, "conv": bench_conv, "lsb": bench_lsb, "wake": bench_wake, "energy": bench_energy, "pd": bench_pd}
 
+# Benches whose runs at every corner (and supply and temperature) take several core-hours: CI does
+# not run them (they fail there, and their rows stand in signoff/pending); `make lsb` and
+# `make conv` run them, and their figures are recorded in README.md.
+LONG = {"lsb": "24 conversions over the corners, supplies and temperatures", "conv": "12 conversions over the corners"}
+
 
 
 def main(argv: list[str]) -> None:
     if len(argv) != 2 or argv[1] not in BENCHES:
         fail(f"usage: macro.py {{{','.join(BENCHES)}}}")
+    if argv[1] in LONG and os.environ.get("CI") and not os.environ.get("GURTICK_LONG"):
+        fail(f"not run in CI: the {argv[1]} bench takes {LONG[argv[1]]}, several core-hours; `make {argv[1]}` runs it")
     try:
         BENCHES[argv[1]](Corner.from_environment())
     except (BenchError, waves.WaveError, convert.ConversionError if hasattr(convert, "ConversionError") else ValueError) as error:

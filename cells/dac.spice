@@ -78,15 +78,15 @@ XML4 q4 e4 sel_b sel VDDA_SW VSS dac_tg    $ latched bit otherwise
 XD4 e4 swb4 VDDA_SW VSS dac_inv          $ switch drive: low turns the unit group on
 * ---- mirrors ----
 XSWI IREF pdb VBN VSS sg13_lv_nmos w=2u l=0.13u   $ IREF opens in power-down; wide for a small drop at 10 uA
-XDN1 VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=1u  $ VBN diode unit (4 x 2.5 uA); l=1u for matching and output resistance
+XDN1 VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=1u  $ VBN diode unit (4 x 2.5 uA, 5 uA/um at L=1 um: gm/ID 10.1, VGS 0.42 V, tables/gmid_nmos_typical.csv)
 XDN2 VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
 XDN3 VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
 XDN4 VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
 XMP1 VBP VBN VSS VSS sg13_lv_nmos w=0.5u l=1u  $ VBP leg: 2 units of 2.5 uA = 5 uA
 XMP2 VBP VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
-XDP VBP VBP VDDA_SW VDDA_SW sg13_lv_pmos w=3u l=1u   $ VBP diode: 5 uA, same w/l as a ring PMOS starver
+XDP VBP VBP VDDA_SW VDDA_SW sg13_lv_pmos w=3u l=1u   $ VBP diode: 5 uA (1.7 uA/um at L=1 um: gm/ID 9.7, tables/gmid_pmos_typical.csv)
 XMU VBU VBN VSS VSS sg13_lv_nmos w=0.64u l=2u     $ unit-reference leg: 0.64x a VBN unit's w/l gives about 1.6 uA
-XDU0 VBU VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ unit-reference diode 1 of 16: about 100 nA each; small, so VBU settles in tens of ns
+XDU0 VBU VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ unit-reference diode 1 of 16: about 100 nA each (0.33 uA/um at L=1 um: gm/ID 17, weak inversion, tables/gmid_pmos_typical.csv); small, so VBU settles in tens of ns
 XDU1 VBU VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ unit-reference diode 2 of 16: about 100 nA each; small, so VBU settles in tens of ns
 XDU2 VBU VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ unit-reference diode 3 of 16: about 100 nA each; small, so VBU settles in tens of ns
 XDU3 VBU VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ unit-reference diode 4 of 16: about 100 nA each; small, so VBU settles in tens of ns

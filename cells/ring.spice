@@ -2,14 +2,18 @@
 * The pulse signal is high-going; node n0 (merge output) and every even stage output rest low,
 * every odd stage output rests high. CLR holds each node at its resting level.
 * Stage: starving PMOS (gate VBP) and NMOS (gate VBN) around a small trip-point inverter.
+* Currents: tables/starved_delay_typical.csv gives about 0.5 ns for a starved edge at 5 to 10 uA into
+* 5 to 10 fF; the loop of 12 stages then lands near 7 ns (the plan's 6.6 to 7.5 ns).
+* The starvers run at gm/ID near 10, not the plan's 4: at 4 (67 uA/um at L=0.5 um) the current for
+* a 0.5 ns edge would need a 0.1 um device; this is left for the next round with the noise.
 
 .subckt ring_stage IN OUT VBN VBP VDDA_SW VSS
 * A starved inverter sets the delay on node s; two small unstarved inverters restore sharp edges,
 * so that a pulse or gap of about one stage delay still passes whole. Inverting overall.
-XSP sp VBP VDDA_SW VDDA_SW sg13_lv_pmos w=2.8u l=1u   $ starving PMOS: 0.93x the VBP diode (5 uA), 4.7 uA; with the NMOS below the two edges of a stage take about the same time
+XSP sp VBP VDDA_SW VDDA_SW sg13_lv_pmos w=2.8u l=1u   $ starving PMOS: 0.93x the VBP diode, 4.7 uA (1.7 uA/um at L=1 um: gm/ID 9.7, tables/gmid_pmos_typical.csv); N and P edges about equal
 XIP s IN sp VDDA_SW sg13_lv_pmos w=1u l=0.13u         $ trip-point PMOS: 2x the NMOS width puts V_M near VDD/2
 XIN s IN sn VSS sg13_lv_nmos w=0.5u l=0.13u           $ trip-point NMOS
-XSN sn VBN VSS VSS sg13_lv_nmos w=1.5u l=1u           $ starving NMOS: 3x a VBN diode unit (2.5 uA), 7.5 uA: the N edge has the smaller charge-sharing jump
+XSN sn VBN VSS VSS sg13_lv_nmos w=1.5u l=1u           $ starving NMOS: 3x a VBN unit, 7.5 uA (5 uA/um at L=1 um: gm/ID 10.1, VGS 0.42 V, tables/gmid_nmos_typical.csv)
 * completion: once the restoring inverter has tripped (t changed), an unstarved series pair
 * finishes s (and the starver's drain node behind it) to the rail, so the next edge starts from
 * the same state whatever the pulse width; the pair opens as soon as IN moves again.

@@ -31,10 +31,18 @@ set_output_delay -clock clk -max [expr {0.3 * $clk_period}] $sync_out
 set_output_delay -clock clk -min 0.0 $sync_out
 
 # Asynchronous inputs: FIRED and PASS from the analog side enter 2-flop synchronisers, RST_N from
-# the power switch resets every flip-flop. Bound to one period, with no hold check.
+# the power switch resets every flip-flop. An arrival with no clock makes each port a start point;
+# each is bound to one period, with no hold check.
 set async_in [get_ports {RST_N FIRED PASS}]
+set_input_delay 0.0 $async_in
 set_max_delay $clk_period -ignore_clock_latency -from $async_in
 set_false_path -hold -from $async_in
 
-# COUNT comes from the ripple counter, which PASS and its own bits clock (no clock defined): the
-# platform reads it once DONE is high, so it carries no CLK timing.
+# The ripple counter: PASS and its own bits clock it (no clock defined). Its outputs cross into the
+# ctrl's synchronisers and go out on COUNT, which the platform reads once DONE is high. Bound to
+# one period from the flip-flops' outputs (OpenSTA takes them as internal start points, with a
+# warning that they are no start points of a clock), with no hold check.
+set count_q [get_pins -of_objects [get_cells -filter "ref_name =~ sg13g2_dfrbpq*" u_counter.*] \
+  -filter "direction == output"]
+set_max_delay $clk_period -ignore_clock_latency -from $count_q
+set_false_path -hold -from $count_q

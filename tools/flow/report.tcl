@@ -2,19 +2,23 @@
 # loaded, parasitics extracted from the routed layout with the platform's RC rules, the SDC (with
 # its 5% derate) read with the clock tree built, clocks propagated.
 # Environment: GURTICK_ODB (the routed database), GURTICK_SDC, GURTICK_LIB (the corner's Liberty),
-# GURTICK_RCX (RC rules), GURTICK_CORNER (name in the printed lines).
+# GURTICK_RCX (RC rules), GURTICK_CORNER (name in the printed lines), GURTICK_SPEF (where the
+# extracted parasitics are written and read back).
 # Prints lines "FIGURE setup_slack_ns X" and "FIGURE hold_slack_ns X", then the worst paths.
-foreach v {GURTICK_ODB GURTICK_SDC GURTICK_LIB GURTICK_RCX GURTICK_CORNER} {
+foreach v {GURTICK_ODB GURTICK_SDC GURTICK_LIB GURTICK_RCX GURTICK_CORNER GURTICK_SPEF} {
   if {![info exists ::env($v)] || $::env($v) eq ""} { error "report.tcl: $v is not set" }
 }
 read_db $::env(GURTICK_ODB)
 read_liberty $::env(GURTICK_LIB)
+define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(GURTICK_RCX)
+write_spef $::env(GURTICK_SPEF)
+read_spef $::env(GURTICK_SPEF)
 set ::clock_tree_built 1
 read_sdc $::env(GURTICK_SDC)
 set_propagated_clock [all_clocks]
 
-report_parasitic_annotation
+report_parasitic_annotation -report_unannotated
 check_setup -verbose
 
 # Worst slack in the user's unit (ns); a check with no constrained path has none to print.

@@ -5,7 +5,7 @@
 # (tools/flow/report.tcl). Everything goes under WORK (default build/flow), emptied first:
 #   flow.log                        the flow's make output
 #   results|logs|reports|objects/   the flow's own folders (6_final.odb, 6_final.gds, 1_2_yosys.v)
-#   timing_slow.log, timing_fast.log
+#   timing_slow.log, timing_fast.log, 6_final_slow.spef, 6_final_fast.spef
 # Exits non-zero if the flow or a timing run fails. benches/flow/run.py reads the figures.
 # Usage, from the project root: bash tools/flow/run.sh [WORK]
 set -euo pipefail
@@ -18,7 +18,7 @@ for t in make openroad yosys; do
   command -v "$t" >/dev/null || { echo "run.sh: $t not found" >&2; exit 1; }
 done
 
-rm -rf "$WORK"/{results,logs,reports,objects} "$WORK"/*.log
+rm -rf "$WORK"/{results,logs,reports,objects} "$WORK"/*.log "$WORK"/*.spef
 export GURTICK_ROOT="$ROOT"
 PLATFORM_DIR="$FLOW_HOME/platforms/ihp-sg13g2"
 RESULTS="$WORK/results/ihp-sg13g2/gurtick_logic/base"
@@ -40,7 +40,7 @@ for corner in slow fast; do
     slow) lib="$PLATFORM_DIR/lib/sg13g2_stdcell_slow_1p08V_125C.lib" ;;
     fast) lib="$PLATFORM_DIR/lib/sg13g2_stdcell_fast_1p32V_m40C.lib" ;;
   esac
-  if ! GURTICK_LIB="$lib" GURTICK_CORNER=$corner openroad -exit -no_init -threads 2 \
+  if ! GURTICK_LIB="$lib" GURTICK_CORNER=$corner GURTICK_SPEF="$WORK/6_final_$corner.spef" openroad -exit -no_init -threads 2 \
        "$ROOT/tools/flow/report.tcl" > "$WORK/timing_$corner.log" 2>&1; then
     tail -n 20 "$WORK/timing_$corner.log" >&2
     echo "run.sh: timing at $corner failed; see $WORK/timing_$corner.log" >&2

@@ -1,0 +1,64 @@
+# Gurtick
+
+Gurtick is the fine interpolator of a Nutt time-capture peripheral on IHP SG13G2. It turns the 0.3
+to 5 ns interval between a hit edge and the next system-clock edge into a count with a trimmed 25 ps
+LSB, by the cyclic pulse-shrinking method: the interval becomes a pulse that circulates in a
+non-inverting ring and loses a fixed width on each pass; a ripple counter tallies the passes until
+the pulse vanishes. T = n a + Toffset, with a and Toffset from a two-point correction with 4 ns and
+2 ns pulses (`gurtick/convert.py`). Devices are sg13_lv at 1.2 V (1.08 to 1.32 V, -40 to 105 C).
+The system clock CLK has a period of 3.5 to 4.7 ns.
+
+This is a first cut: every block exists on transistors and the macro converts, but most rows of
+the specification are not met yet. signoff/pending lists each one with its figure and reason.
+
+## Block diagram
+
+```
+ VDDA ─► pdsw ─► VDDA_SW (analog)      VDDD ─► pdsw ─► VDDD_SW (logic)     EN ─► pdsw ─► PD, RST_N
+ IREF 10 uA ─► dac ─► VBN, VBP (ring legs)   VBS (shrink leg: 5-bit code; code latches on VDDA)
+ HIT, CLK ─► former ─INJ─► ring [merge + 12 starved stages] ─OUT─┬─► passbuf ─PASS─► counter ─► COUNT[9:0]
+                │ ▲ RST        ▲ FB, CLR                        │        (ripple, kit cells)
+             EDGE, FIRED       └──────── shrink ◄───────────────┘
+ CLK ─► ctrl (clock-gated): wake, arm, done, flags, code load ─► RST, CLR, DONE, OVF, ERR, LOAD
+```
+
+| block | file | what it is |
+|---|---|---|
+| former | cells/former.spice | latch-based pulse former: INJ = interval + T0 (0.61 to 0.74 ns), dead zone 0.2 to 0.25 ns, arms only once HIT was low, EDGE marks the CLK edge that ended the interval |
+| ring | cells/ring.spice | merge OR(INJ, FB) and 12 identical inverting stages: a current-starved inverter, a completion pair and two restoring inverters; CLR clamps each node to its resting level |
+| shrink | cells/shrink.spice | non-inverting; its leading edge is starved by the code-set VBS leg |
+| dac | cells/dac.spice | mirrors IREF into VBN, VBP and the 5-bit binary-weighted VBS leg (separate unit instances and dummies); code latches on always-on VDDA, trial/latched code selector |
+| passbuf | cells/passbuf.spice | Schmitt trigger and minimum-width latch; PASS low in power-down |
+| pdsw | cells/pdsw.spice | PMOS headers, each gate driven from its own rail; level shifter; RST_N |
+| counter, ctrl | rtl/*.sv | ripple counter of toggle flops; ctrl with wake count, done detection on COUNT[2], ERR, OVF and early end at 320 |
+| gurtick | cells/gurtick.spice | the macro; pins VDDA VDDD VSS IREF EN HIT CLK START DONE COUNT[9:0] OVF ERR TRIM CODE_IN[4:0] CODE_WR CODE[4:0] TRIM_OK TRIM_ERR EDGE |
+
+Macro runs simulate every analog block on transistors (schematics with the kit's cparasitic wire
+estimates; no layout yet), the ripple counter on the kit's cell transistors, and the ctrl as its
+synthesised gate-level netlist co-simulated in Icarus through ngspice's d_cosim, behind kit buffer
+cells (docs/design-notes.md says why).
+
+## Results
+
+Figures from the schematic (no layout is drawn yet); each names the run that made it. The full
+list of what is met and what is not is the verdict of `signoff run signoff/gurtick.toml` and
+signoff/pending.
+
+RESULTS_TABLE
+
+## Commands
+
+- `make typical`: builds the logic and runs the whole macro at the typical corner (six intervals from
+  0.3 to 4.8 ns after two-point correction), the main job.
+- `make test`: the test command: pytest, then `signoff run` on every configuration in signoff/.
+
+Other targets: `make trim CORNER=typical|slow|fast` (the trim search on transistors, recorded in
+trim/codes.csv), `make tables` (gm/ID and delay tables in tables/), `make noise` (the ring's jitter
+estimate and the noise-energy trade), `make logic` (synthesis into build/logic/).
+
+## Tools the project needs
+
+ngspice 45 with its Icarus co-simulation library (ivlng), Yosys with read_slang, Icarus Verilog,
+Python 3 with pytest and numpy, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's
+sign-off command. The last line of `signoff run` is the verdict: only SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that everything that failed stands in signoff/pending.
