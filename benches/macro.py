@@ -121,10 +121,13 @@ class Run:
                  f".include {ROOT / 'cells/gurtick.spice'}", f".include {ROOT / 'build/logic/gurtick_counter.spice'}",
                  ".include ctrl.spice", f".include {kit}",
                  f"VA vdda 0 {c.vdd:g}", f"VD vddd 0 {c.vddd:g}",
-                 "* reference: a PMOS-output 10 uA source on VDDA (the platform's), mirror of a 10 uA sink",
+                 "* reference: the platform's PMOS-output 10 uA source, on its own supply at the analog level",
+                 "* (so VA measures the macro alone), a mirror of a 10 uA sink",
+                 f"VR vref 0 {c.vdd:g}",
                  "IREFB rg 0 10u",
-                 "XMR1 rg rg vdda vdda sg13_lv_pmos w=4u l=2u",
-                 "XMR2 iref_m rg vdda vdda sg13_lv_pmos w=4u l=2u",
+                 "XMR1 rg rg vref vref sg13_lv_pmos w=4u l=2u",
+                 "XMR2 iref_m rg vref vref sg13_lv_pmos w=4u l=2u",
+                 "XCR1 rg 0 cparasitic c=20f", "XCR2 iref_m 0 cparasitic c=20f",   # the reference's own node and wire capacitance
                  "VIREFM iref_m iref 0    $ ammeter of the reference current"]
         vh = c.vddd
         lines.append(clock(vh))

@@ -18,9 +18,9 @@ XSN sn VBN VSS VSS sg13_lv_nmos w=1.5u l=1u           $ starving NMOS: 3x a VBN 
 * finishes s (and the starver's drain node behind it) to the rail, so the next edge starts from
 * the same state whatever the pulse width; the pair opens as soon as IN moves again.
 XFN1 s IN f1 VSS sg13_lv_nmos w=0.3u l=0.13u          $ completion pull-down, series with t: minimum devices suffice
-XFN2 f1 t VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XFN2 f1 t VSS VSS sg13_lv_nmos w=0.3u l=0.5u           $ long: the pair with the restoring inverter is a latch; a weak pair keeps the snap slow enough to simulate
 XFP1 s IN f2 VDDA_SW sg13_lv_pmos w=0.3u l=0.13u      $ completion pull-up, series with t
-XFP2 f2 t VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u
+XFP2 f2 t VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.5u   $ long, as XFN2
 XCS s VSS cparasitic c=0.5f                           $ wire estimate inside the stage
 XAP t s VDDA_SW VDDA_SW sg13_lv_pmos w=1u l=0.13u     $ restoring inverter: its gate is most of the load of s
 XAN t s VSS VSS sg13_lv_nmos w=0.5u l=0.13u

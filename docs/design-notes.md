@@ -94,7 +94,30 @@ See the section "a over supply" below: measured with the lsb bench at typical.
 16. **Stale synchronisers under clock gating.** The synchroniser of FIRED, PASS and PASSED froze
     while the clock was gated, so a re-arm could see old values. Fix: their second stage is cleared
     while RST or CLR is held.
-17. **Noise estimate: bias-line noise 11x too low.** A 1 kohm noiseless filter used to separate the
+17. **Runt bench preloaded too fast.** The first runt deck counted 15 clean pulses at 1 GHz before the
+    runt; at slow the counter lost one of them (every copy read 14). The ring passes come every
+    7 ns or so; the deck now preloads at one pulse every 4 ns and the rows are met at slow and fast.
+18. **Macro runs are slow.** Once the ring runs, a macro run costs about 2.7 s of run time per ns
+    (build/dev, typical, 200 ps largest step): a 4 ns conversion takes about an hour, the trim
+    search about 3 hours a corner. The co-simulated ctrl is not the cause: the ctrl as ngspice's own
+    XSPICE gates (tried, then removed) ran no faster and stopped with "timestep too small" right
+    after the hit, and a first comparison against held ctrl outputs was void (that run had stopped
+    at 19 ns). So no trim code is recorded yet, and the benches that read it stop at their start.
+    The next round must cut the ring's simulation cost (fewer devices per stage, or a shorter
+    conversion) before the macro benches can run in CI.
+19. **The ctrl costs 1.67 pJ per running CLK cycle** (`benches/ctrl_energy.sp`, transistors,
+    typical; 32 fJ a flop times about 50 flops). About 425 cycles run in a 2 us conversion: about
+    0.7 nJ, above the 400 pJ row by itself. The ctrl must gate its clock harder while the ring runs
+    (the COUNT synchronisers every fourth cycle, or the run state on CLK/4).
+20. **"Timestep too small" in ring stage 5.** A macro run stopped 2.7 ns after the hit, as stage 5's
+    restoring inverter tripped: the completion pair and the restoring inverter form a latch, and its
+    snap with minimum-length devices could not be resolved. Fix: the pair's devices gated by t are
+    0.5 um long; the same deck then ran past 240 ns with the pulse circulating (build/dev, typical).
+21. **The bench reference stalled the operating point.** In power-down the IREF input is open, and
+    the bench's PMOS mirror node stopped a run at fast ("trouble with node rg"). Fix: the reference's
+    own node and wire capacitance (20 fF each) in the bench; the reference also has its own supply
+    now, so the VDDA current is the macro's alone (it had counted the reference's 10 uA diode leg).
+22. **Noise estimate: bias-line noise 11x too low.** A 1 kohm noiseless filter used to separate the
     local noise loaded VBN at AC. Fix: drive the filter from a unity VCVS.
 
 ## a over supply

@@ -11,7 +11,7 @@ closed by reading alone.
 |---|---|---|---|---|
 | R1 | DONE without a conversion | ctrl starts the done timer only after synchronised FIRED and PASSED (the counter's first-pass flag) | logic bench (`benches/logic/tb_gurtick_logic.sv`): hit long after START, hit soon after arming, no hit; row logic_bench | closed by the logic bench on the RTL and the synthesised netlist |
 | R2 | the ring wakes random or full | CLR clamps every ring node to its resting level (odd stage outputs high, even low); ctrl holds CLR through the 32-cycle wake | row startup_low (wake bench: `idle_passes`, PASS pulses counted between EN and the first HIT) | see signoff/pending for its state at each corner |
-| R3 | a narrow last pass corrupts a synchronous counter | ripple counter of toggle flops (bit 0 on PASS); passbuf's minimum-width latch | a deck with a runt at the pass buffer into the counter netlist at slow and fast: not built yet | open: listed in signoff/pending (`r3-runt-deck`) |
+| R3 | a narrow last pass corrupts a synchronous counter | ripple counter of toggle flops (bit 0 on PASS); passbuf's minimum-width latch | `benches/runt.sp`: after 15 clean passes, a runt (40 to 150 ps wide, or 45 to 65 % of the supply high) at the pass buffer's input into the counter's kit-cell netlist; rows runt_counts and runt_clean_reference at slow and fast | closed: both rows met at slow and fast (`signoff sim signoff/gurtick.toml runt --corner slow,fast`, 2026-12-21) |
 | R4 | the longest pulse fills the ring | loop delay held at or above 5.5 ns (row loop_delay), ERR when PASS is high at done, OVF above 300 | logic bench: ring-full case (ERR), count above 300 (OVF), endless pulse (early OVF end); rows loop_delay and error_5ns | logic part closed by the logic bench; the rows as in signoff/pending |
 | R5 | a header leaks when one rail is above the other | each header's gate driven from its own rail (VDDD straight from EN, VDDA behind a level shifter) | row pd_current at vdd 1.08 and 1.32 V with the logic supply at the corner's | see signoff/pending |
 | R6 | the former's edge choice at the 5 ns end | dead zone of 0.12 to 0.28 ns set by a long-channel stage; the stop latch sees the clock four gates after the enable latch closes | `benches/deadzone.sp`: HIT swept -0.1 to +0.4 ns around the dead-zone edge, rows deadzone_runts, deadzone_edge, deadzone_tdz_lo/hi at every corner | closed by the deadzone rows at typical, slow and fast |
