@@ -44,7 +44,19 @@ Figures from the schematic (no layout is drawn yet); each names the run that mad
 list of what is met and what is not is the verdict of `signoff run signoff/gurtick.toml` and
 signoff/pending.
 
-RESULTS_TABLE
+| figure | value | limit | run (2026-12-21) | from |
+|---|---|---|---|---|
+| LSB a, function, error, wake, energy rows | not measured: no trim code is recorded yet | see the specification | the macro benches stop at their start (signoff/pending) | - |
+| former T0 (INJ width minus interval) | 0.638 to 0.640 ns typical, 0.61 to 0.74 ns over the corners | project row 0.5 to 0.8 ns | `signoff sim signoff/gurtick.toml former --corner typical,slow,fast` | schematic |
+| former dead zone | 0.20 to 0.25 ns at every corner, no runt in the sweep | project rows 0.12 to 0.28 ns, 0 runts | `signoff sim signoff/gurtick.toml deadzone --corner typical,slow,fast` | schematic |
+| runt into the counter (R3) | count moves by 0 or 1 in every case | 0 bad copies | `signoff sim signoff/gurtick.toml runt --corner slow,fast` | schematic and kit-cell transistors |
+| power-down current, fast 105 C | 2.71 uA with VDDA at 1.32 V, 1.72 uA at 1.08 V (unmet); about 0.01 uA at slow | 2 uA | `signoff sim signoff/gurtick.toml pd --corner typical,slow,fast` | schematic and kit-cell transistors |
+| logic bench and reset test | 0 failures, 0 unknown outputs | 0 | `python3 benches/logic/run.py` | RTL and synthesised netlist in Icarus |
+| logic flow | 0 route violations; setup slack 0.32 / 1.50 ns, hold slack 0.22 / 0.065 ns (slow / fast, 5 % derate, 3.5 ns CLK) | 0, >= 0 | `python3 benches/flow/run.py` | routed layout of the logic |
+| ctrl energy | 1.67 pJ a running CLK cycle, 0.015 pJ gated | (400 pJ a conversion for all) | `benches/ctrl_energy.sp` at typical | kit-cell transistors |
+| rms noise at 5 ns | 13.5 LSB (estimate from .noise) | 2 LSB (model row) | `make noise` | schematic, .noise estimate |
+| loop delay | about 7.3 ns typical | >= 5.5 ns | development deck of the macro (build/dev, not a sign-off bench) | schematic |
+
 
 ## Commands
 
