@@ -8,20 +8,20 @@
 
 .subckt dac_inv A Y VDD VSS
 XP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u   $ small logic inverter: 2x NMOS width for a centred trip point
-XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u             $ NMOS of the small inverter: minimum practical width
 .ends dac_inv
 
 .subckt dac_nand2 A B Y VDD VSS
 XP1 Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ parallel pull-ups
-XP2 Y B VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XP2 Y B VDD VDD sg13_lv_pmos w=0.6u l=0.13u            $ NAND2 pull-up, as XP1
 XN1 Y A m VSS sg13_lv_nmos w=0.6u l=0.13u    $ series pull-downs, 2x width for equal strength
-XN2 m B VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XN2 m B VSS VSS sg13_lv_nmos w=0.6u l=0.13u            $ NAND2 series pull-down, as XN1
 .ends dac_nand2
 
 * transmission gate: on while G high (GB low)
 .subckt dac_tg A B G GB VDD VSS
 XN A G B VSS sg13_lv_nmos w=0.3u l=0.13u     $ minimum switch: it drives only a gate
-XP A GB B VDD sg13_lv_pmos w=0.6u l=0.13u
+XP A GB B VDD sg13_lv_pmos w=0.6u l=0.13u              $ transmission-gate PMOS: 2x the NMOS width
 .ends dac_tg
 
 * D latch: transparent while G high, holds while G low; Q is the inverse of D.
@@ -79,11 +79,11 @@ XD4 e4 swb4 VDDA_SW VSS dac_inv          $ switch drive: low turns the unit grou
 * ---- mirrors ----
 XSWI IREF pdb VBN VSS sg13_lv_nmos w=2u l=0.13u   $ IREF opens in power-down; wide for a small drop at 10 uA
 XDN1 VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=1u  $ VBN diode unit (4 x 2.5 uA, 5 uA/um at L=1 um: gm/ID 10.1, VGS 0.42 V, tables/gmid_nmos_typical.csv)
-XDN2 VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
-XDN3 VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
-XDN4 VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
+XDN2 VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=1u          $ VBN diode unit, as XDN1
+XDN3 VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=1u          $ VBN diode unit, as XDN1
+XDN4 VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=1u          $ VBN diode unit, as XDN1
 XMP1 VBP VBN VSS VSS sg13_lv_nmos w=0.5u l=1u  $ VBP leg: 2 units of 2.5 uA = 5 uA
-XMP2 VBP VBN VSS VSS sg13_lv_nmos w=0.5u l=1u
+XMP2 VBP VBN VSS VSS sg13_lv_nmos w=0.5u l=1u          $ VBP leg unit, as XMP1
 XDP VBP VBP VDDA_SW VDDA_SW sg13_lv_pmos w=3u l=1u   $ VBP diode: 5 uA (1.7 uA/um at L=1 um: gm/ID 9.7, tables/gmid_pmos_typical.csv)
 XMU VBU VBN VSS VSS sg13_lv_nmos w=0.64u l=2u     $ unit-reference leg: 0.64x a VBN unit's w/l gives about 1.6 uA
 XDU0 VBU VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ unit-reference diode 1 of 16: about 100 nA each (0.33 uA/um at L=1 um: gm/ID 17, weak inversion, tables/gmid_pmos_typical.csv); small, so VBU settles in tens of ns

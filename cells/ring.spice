@@ -23,20 +23,20 @@ XFP1 s IN f2 VDDA_SW sg13_lv_pmos w=0.3u l=0.13u      $ completion pull-up, seri
 XFP2 f2 t VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.5u   $ long, as XFN2
 XCS s VSS cparasitic c=0.5f                           $ wire estimate inside the stage
 XAP t s VDDA_SW VDDA_SW sg13_lv_pmos w=1u l=0.13u     $ restoring inverter: its gate is most of the load of s
-XAN t s VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XAN t s VSS VSS sg13_lv_nmos w=0.5u l=0.13u            $ restoring inverter: minimum-length, 2:1 widths for a centred trip point
 XBP OUT t VDDA_SW VDDA_SW sg13_lv_pmos w=1u l=0.13u   $ output inverter drives the next stage
-XBN OUT t VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XBN OUT t VSS VSS sg13_lv_nmos w=0.5u l=0.13u          $ output inverter: same as the restoring one; drives the next stage and its wire
 XCW OUT VSS cparasitic c=1f                           $ wire estimate: about 10 um of Metal2 to the next stage
 .ends ring_stage
 
 .subckt ring INJ FB OUT CLR VBN VBP VDDA_SW VSS
 * merge: NOR2 then inverter, unstarved and small
 XM1 m1 INJ VDDA_SW VDDA_SW sg13_lv_pmos w=1u l=0.13u  $ NOR2 series PMOS, 2x NMOS width
-XM2 nor FB m1 VDDA_SW sg13_lv_pmos w=1u l=0.13u
+XM2 nor FB m1 VDDA_SW sg13_lv_pmos w=1u l=0.13u        $ merge NOR2 series PMOS / parallel NMOS, as XM1 and XM3
 XM3 nor INJ VSS VSS sg13_lv_nmos w=0.3u l=0.13u        $ NOR2 parallel NMOS, minimum practical width
-XM4 nor FB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XM4 nor FB VSS VSS sg13_lv_nmos w=0.3u l=0.13u         $ merge NOR2 series PMOS / parallel NMOS, as XM1 and XM3
 XM5 n0 nor VDDA_SW VDDA_SW sg13_lv_pmos w=0.6u l=0.13u $ merge inverter drives stage 1
-XM6 n0 nor VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XM6 n0 nor VSS VSS sg13_lv_nmos w=0.3u l=0.13u         $ merge inverter NMOS: half the PMOS width
 XS1 n0 n1 VBN VBP VDDA_SW VSS ring_stage
 XS2 n1 n2 VBN VBP VDDA_SW VSS ring_stage
 XS3 n2 n3 VBN VBP VDDA_SW VSS ring_stage
@@ -51,17 +51,17 @@ XS11 n10 n11 VBN VBP VDDA_SW VSS ring_stage
 XS12 n11 OUT VBN VBP VDDA_SW VSS ring_stage
 * CLR: clamps to the resting levels (odd nodes high, even nodes low)
 XCI clrb CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u       $ CLR inverter
-XCP clrb CLR VDDA_SW VDDA_SW sg13_lv_pmos w=0.6u l=0.13u
+XCP clrb CLR VDDA_SW VDDA_SW sg13_lv_pmos w=0.6u l=0.13u $ CLR inverter PMOS: 2x the NMOS width
 XK1 n1 clrb VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u  $ clamp: outdrives a starved stage by far
-XK2 n2 CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XK3 n3 clrb VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u
-XK4 n4 CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XK5 n5 clrb VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u
-XK6 n6 CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XK7 n7 clrb VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u
-XK8 n8 CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XK9 n9 clrb VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u
-XK10 n10 CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XK11 n11 clrb VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u
-XK12 OUT CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XK2 n2 CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u         $ CLR clamp to the resting level: minimum device, it only has to outdrive a starved stage
+XK3 n3 clrb VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u $ CLR clamp to the resting level: minimum device, it only has to outdrive a starved stage
+XK4 n4 CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u         $ CLR clamp to the resting level: minimum device, it only has to outdrive a starved stage
+XK5 n5 clrb VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u $ CLR clamp to the resting level: minimum device, it only has to outdrive a starved stage
+XK6 n6 CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u         $ CLR clamp to the resting level: minimum device, it only has to outdrive a starved stage
+XK7 n7 clrb VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u $ CLR clamp to the resting level: minimum device, it only has to outdrive a starved stage
+XK8 n8 CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u         $ CLR clamp to the resting level: minimum device, it only has to outdrive a starved stage
+XK9 n9 clrb VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u $ CLR clamp to the resting level: minimum device, it only has to outdrive a starved stage
+XK10 n10 CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u       $ CLR clamp to the resting level: minimum device, it only has to outdrive a starved stage
+XK11 n11 clrb VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u $ CLR clamp to the resting level: minimum device, it only has to outdrive a starved stage
+XK12 OUT CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u       $ CLR clamp to the resting level: minimum device, it only has to outdrive a starved stage
 .ends ring

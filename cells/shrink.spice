@@ -11,6 +11,6 @@ XIN x IN sn VSS sg13_lv_nmos w=0.5u l=0.13u           $ inverter NMOS, small so 
 XSN sn VBS VSS VSS sg13_lv_nmos w=2.14u l=1u          $ starving NMOS: 4.28x the VBS diode, 11 to 24 uA (5 to 11 uA/um at L=1 um: gm/ID 9.3, tables/gmid_nmos_typical.csv)
 XCW x VSS cparasitic c=0.3f                           $ wire estimate: x is a short local net
 XOP OUT x VDDA_SW VDDA_SW sg13_lv_pmos w=1u l=0.13u   $ output inverter drives the merge NOR input
-XON OUT x VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XON OUT x VSS VSS sg13_lv_nmos w=0.5u l=0.13u          $ output inverter NMOS: half the PMOS width
 XCO OUT VSS cparasitic c=1f                           $ wire estimate: return wire to the merge
 .ends shrink

@@ -50,7 +50,7 @@ signoff/pending.
 | former T0 (INJ width minus interval) | 0.638 to 0.640 ns typical, 0.61 to 0.74 ns over the corners | project row 0.5 to 0.8 ns | `signoff sim signoff/gurtick.toml former --corner typical,slow,fast` | schematic |
 | former dead zone | 0.20 to 0.25 ns at every corner, no runt in the sweep | project rows 0.12 to 0.28 ns, 0 runts | `signoff sim signoff/gurtick.toml deadzone --corner typical,slow,fast` | schematic |
 | runt into the counter (R3) | count moves by 0 or 1 in every case | 0 bad copies | `signoff sim signoff/gurtick.toml runt --corner slow,fast` | schematic and kit-cell transistors |
-| power-down current, fast 105 C | 2.71 uA with VDDA at 1.32 V, 1.72 uA at 1.08 V (unmet); about 0.01 uA at slow | 2 uA | `signoff sim signoff/gurtick.toml pd --corner typical,slow,fast` | schematic and kit-cell transistors |
+| power-down current, fast 105 C | 2.71 uA with VDDA at 1.32 V, 1.72 uA at 1.08 V (unmet); about 0.01 uA at typical | 2 uA | `signoff sim signoff/gurtick.toml pd --corner typical,slow,fast` | schematic and kit-cell transistors |
 | logic bench and reset test | 0 failures, 0 unknown outputs | 0 | `python3 benches/logic/run.py` | RTL and synthesised netlist in Icarus |
 | logic flow | 0 route violations; setup slack 0.32 / 1.50 ns, hold slack 0.22 / 0.065 ns (slow / fast, 5 % derate, 3.5 ns CLK) | 0, >= 0 | `python3 benches/flow/run.py` | routed layout of the logic |
 | ctrl energy | 1.67 pJ a running CLK cycle, 0.015 pJ gated | (400 pJ a conversion for all) | `benches/ctrl_energy.sp` at typical | kit-cell transistors |
@@ -61,7 +61,9 @@ signoff/pending.
 ## Commands
 
 - `make typical`: builds the logic and runs the whole macro at the typical corner (six intervals from
-  0.3 to 4.8 ns after two-point correction), the main job.
+  0.3 to 4.8 ns after two-point correction), the main job. It reads the typical trim code from
+  trim/codes.csv (`make trim CORNER=typical`), which this first cut has not recorded yet, and stops
+  with a message saying so until it is there.
 - `make test`: the test command: pytest, then `signoff run` on every configuration in signoff/.
 
 Other targets: `make trim CORNER=typical|slow|fast` (the trim search on transistors, recorded in
