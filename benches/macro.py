@@ -359,9 +359,12 @@ def bench_energy(corner: Corner) -> None:
 
 
 def bench_pd(corner: Corner) -> None:
-    """EN low, CLK running, the ctrl on kit-cell transistors: the average current drawn from
-    VDDA, VDDD and the reference over the last 20 ns of a 60 ns run."""
-    run = Run("pd", corner, 0, en_steps=[], stop=60e-9, stop_on_done=0, ctrl="cells",
+    """EN low, CLK running: the average current drawn from VDDA, VDDD and the reference over the
+    last 20 ns of a 60 ns run. The analog blocks, the headers and the counter are transistors; the
+    ctrl sits behind the off VDDD header and is co-simulated (its kit-cell netlist made the slow
+    corner take over 30 minutes). Not simulated: the ctrl's own leakage from VDDD_SW, which would
+    hold that rail lower and so draw a little more through the off VDDD header."""
+    run = Run("pd", corner, 0, en_steps=[], stop=60e-9, stop_on_done=0,
               extra_save=["i(VA)", "i(VD)", "i(VIREFM)"], tstep="100p")
     w = run.run()
     t0, t1 = 40e-9, 60e-9

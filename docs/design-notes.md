@@ -117,7 +117,12 @@ See the section "a over supply" below: measured with the lsb bench at typical.
     the bench's PMOS mirror node stopped a run at fast ("trouble with node rg"). Fix: the reference's
     own node and wire capacitance (20 fF each) in the bench; the reference also has its own supply
     now, so the VDDA current is the macro's alone (it had counted the reference's 10 uA diode leg).
-22. **Noise estimate: bias-line noise 11x too low.** A 1 kohm noiseless filter used to separate the
+22. **Power-down at slow would not simulate.** With the ctrl's kit-cell netlist unpowered behind the
+    off header, the slow-corner pd run took over 30 minutes (killed); with the co-simulated ctrl its
+    operating point fails at once ("Transient op failed, timestep too small"). Open: the pd bench
+    needs a defined start for the floating switched rails (for example powering up with EN low from
+    a ramp) before it gives a slow figure.
+23. **Noise estimate: bias-line noise 11x too low.** A 1 kohm noiseless filter used to separate the
     local noise loaded VBN at AC. Fix: drive the filter from a unity VCVS.
 
 ## a over supply
