@@ -1,12 +1,13 @@
 """Command benches of the whole Gurtick macro on transistors.
 
-    python3 benches/macro.py BENCH        BENCH: typical, conv, lsb, wake, energy, pd
+    python3 benches/macro.py BENCH        BENCH: typical, conv, lsb, wake, pd
 
 signoff runs it once for each corner (and each supply and temperature a row asks for) with
 SIGNOFF_HEADER (the kit's models at the corner), SIGNOFF_NETLIST (the leaf blocks), SIGNOFF_DIR,
 SIGNOFF_CORNER, SIGNOFF_VDD (analog supply), SIGNOFF_VDDD (logic supply) and SIGNOFF_TEMP set.
-Each conversion is one ngspice run of the macro (cells/gurtick.spice with the counter on kit cells
-and the ctrl's gate-level netlist co-simulated in Icarus), fed from 50 ohm sources with 50 ps
+Each conversion is one ngspice run of the macro (cells/gurtick.spice with bit 0 of the counter on
+kit cells and the ctrl, which holds bits 1 to 9 and the COUNT register, co-simulated in Icarus as
+its gate-level netlist), fed from 50 ohm sources with 50 ps
 edges, CLK at 4.7 ns and a 10 uA PMOS-output reference. The trim code is the one recorded for
 the corner in trim/codes.csv; a missing or stale record stops the bench.
 Figures are printed as `name = value`; any failed run, missing event or unreadable output exits 1.
@@ -107,7 +108,7 @@ class Run:
     ctrl: str = "cosim"         # or "cells": the ctrl on kit-cell transistors
     extra_save: list[str] = field(default_factory=list)
     measures: str = ""
-    tstep: str = "200p"         # print step and largest time step; edges are resolved by the step control
+    tstep: str = "50p"          # print step and largest time step: at 200p the co-simulation met time reversals and stopped
 
     def deck(self) -> str:
         c = self.corner
@@ -118,7 +119,7 @@ class Run:
         kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
         lines = [f"* gurtick macro run {self.name} at {c.name}",
                  f".include {c.header}", f".temp {c.temp:g}", f".param vdd={c.vdd:g} vddd={c.vddd:g}", f".include {c.netlist}",
-                 f".include {ROOT / 'cells/gurtick.spice'}", f".include {ROOT / 'build/logic/gurtick_counter.spice'}",
+                 f".include {ROOT / 'cells/gurtick.spice'}", f".include {ROOT / 'build/logic/gurtick_count_front.spice'}",
                  ".include ctrl.spice", f".include {kit}",
                  f"VA vdda 0 {c.vdd:g}", f"VD vddd 0 {c.vddd:g}",
                  "* reference: the platform's PMOS-output 10 uA source, on its own supply at the analog level",
@@ -170,29 +171,48 @@ class Run:
         with open(folder / "run.log", "w") as log:
             done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=3600)
         text = (folder / "run.log").read_text(errors="replace")
-        bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+        # A time reversal of the co-simulation is not a failure by itself: an output emitted inside
+        # the abandoned step may be lost, so conversion() checks every output the run depends on
+        # (RST released, the code loaded, DONE and the COUNT register) in the waves themselves.
+        self.reversals = [line for line in text.splitlines() if "time reversal" in line.lower()]
+        bad = [line for line in text.splitlines()
+               if (line.lower().startswith(("error", "fatal")) and "time reversal" not in line.lower())
+               or "timestep too small" in line.lower()]
         if done.returncode != 0 or bad:
             raise BenchError(f"ngspice failed in {folder}: {bad[:2] or 'exit ' + str(done.returncode)}")
         return waves.read(folder / "waves.txt", self.names)
 
 
-def conversion(corner: Corner, code: int, interval: float, name: str) -> dict:
-    """One conversion after the wake: the code at DONE, the PASS pulses counted, flags and times."""
+def conversion(corner: Corner, code: int, interval: float, name: str, energy: bool = False) -> dict:
+    """One conversion after the wake: the code at DONE, the PASS pulses counted, flags and times;
+    with energy, the supply currents are saved and the run's waves come back too."""
     t_hit = hit_time(interval)
-    run = Run(name, corner, code, hits=[(t_hit, 10e-9)])
+    extra = [f"v(code{bit})" for bit in range(5)] + (["i(VA)", "i(VD)", "i(VIREFM)"] if energy else [])
+    run = Run(name, corner, code, hits=[(t_hit, 10e-9)], extra_save=extra)
     w = run.run()
     vh = corner.vddd
+    released = waves.crossings(w, "rst", vh / 2, False)
+    if not released or released[0] > t_hit:
+        raise BenchError(f"{name}: RST was not released before the HIT at {t_hit * 1e9:.1f} ns")
+    kept = waves.bits_at(w, [f"code{bit}" for bit in range(5)], t_hit, corner.vdd)
+    if kept != code:
+        raise BenchError(f"{name}: the dac's latches read {kept} at the HIT, not the code {code} written")
     dones = waves.crossings(w, "done", vh / 2, True, after=t_hit)
     if not dones:
         raise BenchError(f"{name}: no DONE after the HIT at {t_hit * 1e9:.1f} ns (run ended at {w.time[-1] * 1e9:.0f} ns)")
     t_done = dones[0]
-    count = waves.bits_at(w, COUNT_BITS, t_done, vh)
+    # the COUNT register is loaded as DONE rises: read it a little later
+    count = waves.bits_at(w, COUNT_BITS, min(t_done + 0.5e-9, w.time[-1]), vh)
     passes = waves.crossings(w, "pass", corner.vdd / 2, True, after=t_hit)
     passes = [t for t in passes if t < t_done]
     if waves.value_at(w, "ovf", t_done) > vh / 2 or waves.value_at(w, "err", t_done) > vh / 2:
         raise BenchError(f"{name}: OVF or ERR raised at DONE (count {count})")
     period = (passes[10] - passes[0]) / 10 if len(passes) > 10 else float("nan")
-    return {"count": count, "passes": len(passes), "t_hit": t_hit, "t_done": t_done, "loop": period}
+    result = {"count": count, "passes": len(passes), "t_hit": t_hit, "t_done": t_done, "loop": period,
+              "reversals": len(run.reversals)}
+    if energy:
+        result["waves"] = w
+    return result
 
 
 def record_code(corner: Corner) -> int:
@@ -215,17 +235,27 @@ def figures_from_codes(results: dict[float, dict]) -> tuple[convert.Calibration,
 
 
 def bench_typical(corner: Corner) -> None:
+    """Six conversions after two-point correction, the energy of the 5 ns one, and the logic's share."""
     code = record_code(corner)
     intervals = [0.3e-9, 1e-9, 2e-9, 3e-9, 4e-9, LONGEST]
-    results = many(corner, code, intervals, jobs=int(os.environ.get("MACRO_JOBS", "6")))
+    with ThreadPoolExecutor(len(intervals) + 1) as pool:
+        futures = {i: pool.submit(conversion, corner, code, i, f"t{i * 1e9:g}ns", i == LONGEST) for i in intervals}
+        future_ctrl = pool.submit(ctrl_energy_per_conversion, corner)
+        results = {i: f.result() for i, f in futures.items()}
+        e_ctrl = future_ctrl.result()
     cal, errors = figures_from_codes(results)
     for i in intervals:
         print(f"count_{i * 1e9:g}ns = {results[i]['count']}")
         print(f"passes_{i * 1e9:g}ns = {results[i]['passes']}")
         print(f"err_{i * 1e9:g}ns_lsb = {errors[i]:.3f}")
+        print(f"cosim_reversals_{i * 1e9:g}ns = {results[i]['reversals']}")
     print(f"lsb_ps = {cal.a_s * 1e12:.3f}")
     print(f"trim_code = {code}")
     print(f"max_abserr_lsb = {max(abs(e) for e in errors.values()):.3f}")
+    longest = results[LONGEST]
+    for name, value in conversion_energy(corner, longest["waves"], longest["t_hit"], longest["t_done"], e_ctrl).items():
+        print(f"{name} = {value:.2f}")
+    print(f"t_conv_5ns_us = {(longest['t_done'] - longest['t_hit']) * 1e6:.4f}")
 
 
 def bench_conv(corner: Corner) -> None:
@@ -293,7 +323,7 @@ def bench_wake(corner: Corner) -> None:
         dones = waves.crossings(w, "done", vh / 2, True, after=t_hit)
         if not dones:
             raise BenchError(f"wake_{label}: no DONE after the HIT at {t_hit * 1e9:.1f} ns")
-        codes[label] = waves.bits_at(w, COUNT_BITS, dones[0], vh)
+        codes[label] = waves.bits_at(w, COUNT_BITS, min(dones[0] + 0.5e-9, w.time[-1]), vh)
         if label == "early":
             arms = waves.crossings(w, "rst", vh / 2, False, after=t_on)
             if not arms or arms[0] > t_hit:
@@ -311,51 +341,35 @@ def bench_wake(corner: Corner) -> None:
     print(f"t_valid_ns = {t_valid * 1e9 if valid else 1e4:.2f}")
 
 
-def ctrl_energy_per_cycle(corner: Corner) -> float:
-    """The ctrl's energy per running CLK cycle, from benches/ctrl_energy.sp (the ctrl on kit-cell
-    transistors; the macro runs co-simulate the ctrl, which draws no supply current there). The
-    deck is run again here: benches share no results."""
+def ctrl_energy_per_conversion(corner: Corner) -> float:
+    """The ctrl's energy in one conversion, from benches/ctrl_energy.sp: the ctrl on kit-cell
+    transistors driven through a conversion's own activity (wake, FIRED, passes, DONE_RAW). The
+    macro runs co-simulate the ctrl, which draws no supply current there. The deck is run again
+    here: benches share no results."""
     folder = corner.folder / "ctrl_energy"
     folder.mkdir(parents=True, exist_ok=True)
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     body = (ROOT / "benches/ctrl_energy.sp").read_text().replace("$ROOT", str(ROOT)).split("\n", 1)[1]
-    deck = "\n".join([f"* ctrl energy per cycle at {corner.name}", f".include {corner.header}", f".temp {corner.temp:g}",
+    deck = "\n".join([f"* ctrl energy per conversion at {corner.name}", f".include {corner.header}", f".temp {corner.temp:g}",
                       f".param vdd={corner.vdd:g} vddd={corner.vddd:g}", f".include {kit}", body])
     (folder / "run.sp").write_text(deck)
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=3600)
     text = (folder / "run.log").read_text(errors="replace")
-    values = [line.split("=")[1].split()[0] for line in text.splitlines() if line.strip().startswith("e_cycle_active_fj") and "=" in line]
+    values = [line.split("=")[1].split()[0] for line in text.splitlines() if line.strip().startswith("e_conv_pj") and "=" in line]
     if done.returncode != 0 or not values or "failed" in values[-1]:
         raise BenchError(f"the ctrl energy run failed: see {folder}/run.log")
-    return float(values[-1]) * 1e-15
+    return float(values[-1]) * 1e-12
 
 
-def bench_energy(corner: Corner) -> None:
-    code = record_code(corner)
-    t_hit = hit_time(LONGEST)
-    run = Run("energy", corner, code, hits=[(t_hit, 10e-9)], extra_save=["i(VA)", "i(VD)", "i(VIREFM)"])
-    with ThreadPoolExecutor(2) as pool:
-        future_w = pool.submit(run.run)
-        future_e = pool.submit(ctrl_energy_per_cycle, corner)
-        w, e_cycle = future_w.result(), future_e.result()
-    dones = waves.crossings(w, "done", corner.vddd / 2, True, after=t_hit)
-    if not dones:
-        raise BenchError("energy: no DONE after the HIT")
-    t_done = dones[0]
+def conversion_energy(corner: Corner, w: waves.Waves, t_hit: float, t_done: float, e_ctrl: float) -> dict[str, float]:
+    """Energy of one conversion from HIT to DONE: both supplies, the reference and the ctrl."""
     e_a = -integrate(w, "i(va)", t_hit, t_done) * corner.vdd
     e_d = -integrate(w, "i(vd)", t_hit, t_done) * corner.vddd
     e_ref = integrate(w, "i(virefm)", t_hit, t_done) * corner.vdd
-    cycles = (t_done - t_hit) / T_CLK
-    e_ctrl = e_cycle * cycles
     total = e_a + e_d + e_ref + e_ctrl
-    print(f"e_vdda_pj = {e_a * 1e12:.2f}")
-    print(f"e_vddd_counter_pj = {e_d * 1e12:.2f}")
-    print(f"e_ctrl_estimate_pj = {e_ctrl * 1e12:.2f}")
-    print(f"e_ref_pj = {e_ref * 1e12:.2f}")
-    print(f"logic_share_pct = {100 * (e_d + e_ctrl) / total:.1f}")
-    print(f"t_conv_us = {(t_done - t_hit) * 1e6:.4f}")
-    print(f"e_conv_5ns_pj = {total * 1e12:.2f}")
+    return {"e_vdda_pj": e_a * 1e12, "e_vddd_front_pj": e_d * 1e12, "e_ctrl_pj": e_ctrl * 1e12, "e_ref_pj": e_ref * 1e12,
+            "logic_share_pct": 100 * (e_d + e_ctrl) / total, "e_conv_5ns_pj": total * 1e12}
 
 
 def bench_pd(corner: Corner) -> None:
@@ -377,7 +391,7 @@ def bench_pd(corner: Corner) -> None:
     print(f"i_pd_ua = {(i_a + i_d + abs(i_r)) * 1e6:.4f}")
 
 
-BENCHES = {"typical": bench_typical, "conv": bench_conv, "lsb": bench_lsb, "wake": bench_wake, "energy": bench_energy, "pd": bench_pd}
+BENCHES = {"typical": bench_typical, "conv": bench_conv, "lsb": bench_lsb, "wake": bench_wake, "pd": bench_pd}
 
 # Benches whose runs at every corner (and supply and temperature) take several core-hours: CI does
 # not run them (they fail there, and their rows stand in signoff/pending); `make lsb` and

@@ -53,15 +53,29 @@ def measure(corner: macro.Corner, code: int) -> tuple[float | None, int | None, 
 
 
 def search(corner: macro.Corner) -> dict:
-    code, seen = 0, {}
-    for bit in range(4, -1, -1):
-        trial = code | 1 << bit
-        seen[trial] = measure(corner, trial)
-        a, n, n_half = seen[trial]
-        shown = "overflow" if a is None else f"{a * 1e12:.2f} ps (N={n}, N'={n_half})"
+    """The five-step binary search from the top bit. Two steps are taken per round: the trial of
+    the first step and both trials the second step may need are converted at once, and the
+    second step then uses the one that the first step's outcome selects. The codes found are
+    those of the plain search; only the wall time is shorter."""
+    code, seen, bits = 0, {}, [4, 3, 2, 1, 0]
+
+    def taken(trial: int) -> bool:
+        a = seen[trial][0]
+        shown = "overflow" if a is None else f"{a * 1e12:.2f} ps (N={seen[trial][1]}, N'={seen[trial][2]})"
         print(f"trial code {trial}: a = {shown}", file=sys.stderr)
-        if a is not None and a > TARGET_S:
-            code = trial
+        return a is not None and a > TARGET_S
+
+    while bits:
+        first = code | 1 << bits[0]
+        trials = [first] + ([first | 1 << bits[1], code | 1 << bits[1]] if len(bits) > 1 else [])
+        with ThreadPoolExecutor(len(trials)) as pool:
+            for trial, result in zip(trials, pool.map(lambda c: measure(corner, c), trials)):
+                seen[trial] = result
+        code = first if taken(first) else code
+        if len(bits) > 1:
+            second = code | 1 << bits[1]
+            code = second if taken(second) else code
+        bits = bits[2:]
     # the final check converts the code found; a code already converted as a trial is the same run
     a, n, n_half = seen[code] if code in seen else measure(corner, code)
     if a is None:

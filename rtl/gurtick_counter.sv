@@ -1,10 +1,7 @@
-// Gurtick pass counter: a 10-bit ripple counter of toggle flip-flops.
-//
-// Bit 0 toggles on each rising PASS; bit i toggles on the falling edge of bit i-1, so only bit 0
-// switches at the pass rate and a marginal (runt) last pass can move the code by at most 1: a
-// carry never updates some bits of a word and not others on one clock. PASSED is set by the first
-// rising PASS and tells ctrl that the first pass has happened. CLR (active high, asynchronous)
-// clears every flip-flop.
+// -------------------------------------------------------------------------------------------------
+// gurtick_counter.sv: whole 10-bit ripple pass counter
+// -------------------------------------------------------------------------------------------------
+// The front and the back in one netlist, for the runt bench (the whole counter on transistors).
 module gurtick_counter (
     input  logic       PASS,
     input  logic       CLR,
@@ -12,22 +9,22 @@ module gurtick_counter (
     output logic       PASSED
 );
 
-  logic [9:0] q;
+  logic       bit0;
+  logic [9:1] bits;
 
-  always_ff @(posedge PASS or posedge CLR)
-    if (CLR) q[0] <= 1'b0;
-    else     q[0] <= ~q[0];
+  gurtick_count_front u_front (
+      .PASS  (PASS),
+      .CLR   (CLR),
+      .BIT0  (bit0),
+      .PASSED(PASSED)
+  );
 
-  for (genvar i = 1; i < 10; i++) begin : g_bit
-    always_ff @(negedge q[i-1] or posedge CLR)
-      if (CLR) q[i] <= 1'b0;
-      else     q[i] <= ~q[i];
-  end
+  gurtick_count_back u_back (
+      .BIT0(bit0),
+      .CLR (CLR),
+      .BITS(bits)
+  );
 
-  always_ff @(posedge PASS or posedge CLR)
-    if (CLR) PASSED <= 1'b0;
-    else     PASSED <= 1'b1;
-
-  assign COUNT = q;
+  assign COUNT = {bits, bit0};
 
 endmodule

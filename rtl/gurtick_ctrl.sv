@@ -1,27 +1,9 @@
-// Gurtick controller.
-//
-// Synchronous to CLK through the kit's integrated clock gate (sg13g2_lgcp_1): the clock runs only
-// while waking, armed or converting, re-arming, flushing, or while a START or CODE_WR is being
-// taken; it is gated off in the idle DONE state. START, TRIM and CODE_WR are synchronous platform
-// inputs. FIRED, PASS, PASSED and COUNT come from the asynchronous analog side and the ripple
-// counter, and pass through 2-flop synchronisers. RST_N (active low) resets every flip-flop
-// asynchronously.
-//
-// Sequence:
-//   WAKE   RST = CLR = 1 for N_WAKE clock cycles after RST_N rises (bias settling), then ARMED.
-//   ARMED  RST = CLR = 0; waits for synchronised FIRED and PASSED (a hit was taken and the first
-//          pass happened) before the done timer may start, then RUN.
-//   RUN    every 4th clock samples synchronised COUNT[2]; when it is unchanged over 4 consecutive
-//          sample intervals (16 clock cycles) the ring has stopped: DONE. If synchronised PASS is
-//          high then, the ring filled: ERR and CLR for FLUSH_CYC cycles (FLUSH). A static count
-//          above 300 sets OVF. A count reaching 320 while running (two successive samples) ends
-//          the conversion at once: DONE, OVF and CLR held until START.
-//   IDLE   results held, clock gated off.
-//   REARM  on a rising START (any state but WAKE): DONE, OVF, ERR cleared, RST = CLR = 1 for
-//          2 cycles, then ARMED.
-// CODE_WR: each rising CODE_WR gives one LOAD pulse of one clock cycle, once woken (a write
-// during WAKE is kept and loaded when WAKE ends).
-// The trim sequencer is not built yet: TRIAL, TSEL, TRIM_OK and TRIM_ERR are tied low.
+// -------------------------------------------------------------------------------------------------
+// gurtick_ctrl.sv: conversion controller with counter bits 1 to 9
+// -------------------------------------------------------------------------------------------------
+// Macro runs co-simulate this block: nothing it drives may change while the ring runs (an output
+// emitted in a step that ngspice abandons is lost), so COUNT comes from a register loaded at DONE.
+// The trim sequencer is not built yet: its outputs are tied low.
 module gurtick_ctrl #(
     parameter int N_WAKE    = 32,
     parameter int FLUSH_CYC = 4,
@@ -32,8 +14,9 @@ module gurtick_ctrl #(
     input  logic       START,
     input  logic       FIRED,
     input  logic       PASS,
+    input  logic       DONE_RAW,
+    input  logic       BIT0,
     input  logic       PASSED,
-    input  logic [9:0] COUNT,
     input  logic       TRIM,
     input  logic       CODE_WR,
     output logic       RST,
@@ -45,6 +28,7 @@ module gurtick_ctrl #(
     output logic       TRIM_OK,
     output logic       TRIM_ERR,
     output logic       TSEL,
+    output logic [9:0] COUNT,
     output logic [4:0] TRIAL
 );
 
@@ -58,17 +42,52 @@ module gurtick_ctrl #(
   } state_t;
 
   state_t     state;
-  logic [4:0] tcnt;       // wake, flush and re-arm timer
-  logic [1:0] div;        // CLK/4 sample divider
-  logic [2:0] stab;       // sample intervals with COUNT[2] unchanged
-  logic       last;       // COUNT[2] at the previous sample
-  logic       ge_d;       // count >= 320 seen at the previous clock
-  logic       start_d, cw_d, cw_pend;
+  logic [4:0] timer;
+  logic       ge320_d;
+  logic       start_d, write_d, write_pending;
   logic       rst_q, clr_q, done_q, ovf_q, err_q, load_q;
+  logic [9:0] count_q;
+
+  // ---- counter bits 1 to 9 ----------------------------------------------------------------------
+  logic [9:1] bits;
+  logic [9:0] count_raw;
+
+  gurtick_count_back u_back (
+      .BIT0(BIT0),
+      .CLR (clr_q),
+      .BITS(bits)
+  );
+
+  assign count_raw = {bits, BIT0};
+
+  // Count >= 320 from the slow bits: 512, 256 + 128, 256 + 64. A ripple carry passes only through
+  // values below the old count, so this never rises early; it may dip during the 511 to 512 carry.
+  logic ge320_raw;
+  assign ge320_raw = bits[9] | (bits[8] & bits[7]) | (bits[8] & bits[6]);
+
+  // ---- watchdog expiry after FIRED --------------------------------------------------------------
+  // DONE_RAW may already be high at the hit (a watchdog that ran out after arming), and its
+  // restart by FIRED may be slow or may race an expiry: the end needs a rising edge of DONE_RAW
+  // after FIRED (expired, held clear while FIRED is low) and DONE_RAW still high.
+  logic expired, expired_clear_n, watchdog_end;
+  assign expired_clear_n = FIRED & RST_N;
+
+  always_ff @(posedge DONE_RAW or negedge expired_clear_n)
+    if (!expired_clear_n) expired <= 1'b0;
+    else                  expired <= 1'b1;
+
+  assign watchdog_end = expired & DONE_RAW;
 
   // ---- clock gate -------------------------------------------------------------------------------
-  logic gclk, clk_en;
-  assign clk_en = (state != S_IDLE) | START | start_d | CODE_WR | cw_d | cw_pend | load_q;
+  // In RUN the clock is stopped until the watchdog expires or the count reaches 320; both terms
+  // are asynchronous to CLK. Hazard: either may reach the gate's latch as CLK rises; the latch
+  // then resolves within the high phase, and the first edges after a restart only feed the
+  // synchronisers (no state flop changes on them), so a shortened edge does no harm.
+  logic gclk, clk_en, waiting, running;
+  assign waiting = (state == S_RUN);
+  assign running = (state != S_IDLE) & ~waiting;
+  assign clk_en  = running | (waiting & (watchdog_end | ge320_raw))
+                 | START | start_d | CODE_WR | write_d | write_pending | load_q;
 
   sg13g2_lgcp_1 u_icg (
       .GCLK(gclk),
@@ -76,143 +95,142 @@ module gurtick_ctrl #(
       .GATE(clk_en)
   );
 
-  // ---- synchronisers (second stage cleared while RST or CLR is held) ----------------------------
-  logic       fired_s1, fired_s, pass_s1, pass_s, passed_s1, passed_s;
-  logic [9:0] cnt_s1, cnt_s;
+  // ---- synchronisers ----------------------------------------------------------------------------
+  // Second stages cleared while RST or CLR is held: the clock stops in RUN and IDLE, and a re-arm
+  // must not see values left from the conversion before.
+  logic fired_s1, fired_s, pass_s1, pass_s, passed_s1, passed_s;
+  logic watchdog_s1, watchdog_s, ge320_s1, ge320_s;
 
   always_ff @(posedge gclk or negedge RST_N)
     if (!RST_N) begin
-      fired_s1  <= 1'b0;
-      fired_s   <= 1'b0;
-      pass_s1   <= 1'b0;
-      pass_s    <= 1'b0;
-      passed_s1 <= 1'b0;
-      passed_s  <= 1'b0;
-      cnt_s1    <= '0;
-      cnt_s     <= '0;
+      fired_s1    <= 1'b0;
+      fired_s     <= 1'b0;
+      pass_s1     <= 1'b0;
+      pass_s      <= 1'b0;
+      passed_s1   <= 1'b0;
+      passed_s    <= 1'b0;
+      watchdog_s1 <= 1'b0;
+      watchdog_s  <= 1'b0;
+      ge320_s1    <= 1'b0;
+      ge320_s     <= 1'b0;
     end else begin
-      fired_s1  <= FIRED;
-      fired_s   <= fired_s1 & ~rst_q;
-      pass_s1   <= PASS;
-      pass_s    <= pass_s1 & ~clr_q;
-      passed_s1 <= PASSED;
-      passed_s  <= passed_s1 & ~clr_q;
-      cnt_s1    <= COUNT;
-      cnt_s     <= cnt_s1;
+      fired_s1    <= FIRED;
+      fired_s     <= fired_s1 & ~rst_q;
+      pass_s1     <= PASS;
+      pass_s      <= pass_s1 & ~clr_q;
+      passed_s1   <= PASSED;
+      passed_s    <= passed_s1 & ~clr_q;
+      watchdog_s1 <= watchdog_end;
+      watchdog_s  <= watchdog_s1 & ~rst_q;
+      ge320_s1    <= ge320_raw;
+      ge320_s     <= ge320_s1 & ~clr_q;
     end
 
-  // ---- done detection and flags -----------------------------------------------------------------
-  logic tick, still, done_det, ge320, early, over300, start_rise, cw_req, woken;
+  // ---- state machine ----------------------------------------------------------------------------
+  logic early, over300, start_rise, write_request, woken;
 
-  assign tick       = (div == 2'd3);
-  assign still      = (cnt_s[2] == last);
-  assign done_det   = tick & still & (stab == 3'd3);
-  // count >= 320 from slow bits only: 512, 256 + 128, 256 + 64
-  assign ge320      = cnt_s[9] | (cnt_s[8] & cnt_s[7]) | (cnt_s[8] & cnt_s[6]);
-  assign early      = ge320 & ge_d;
-  assign over300    = (cnt_s > 10'd300);
-  assign start_rise = START & ~start_d;
-  assign woken      = (state != S_WAKE);
-  assign cw_req     = cw_pend | (CODE_WR & ~cw_d);
+  // Two successive samples: a glitch of the carry logic is never taken for 320.
+  assign early         = ge320_s & ge320_d;
+  assign over300       = (count_raw > 10'd300);
+  assign start_rise    = START & ~start_d;
+  assign woken         = (state != S_WAKE);
+  assign write_request = write_pending | (CODE_WR & ~write_d);
 
   always_ff @(posedge gclk or negedge RST_N)
     if (!RST_N) begin
-      state   <= S_WAKE;
-      tcnt    <= '0;
-      div     <= '0;
-      stab    <= '0;
-      last    <= 1'b0;
-      ge_d    <= 1'b0;
-      start_d <= 1'b0;
-      cw_d    <= 1'b0;
-      cw_pend <= 1'b0;
-      rst_q   <= 1'b1;
-      clr_q   <= 1'b1;
-      done_q  <= 1'b0;
-      ovf_q   <= 1'b0;
-      err_q   <= 1'b0;
-      load_q  <= 1'b0;
+      state         <= S_WAKE;
+      timer         <= '0;
+      ge320_d       <= 1'b0;
+      start_d       <= 1'b0;
+      write_d       <= 1'b0;
+      write_pending <= 1'b0;
+      rst_q         <= 1'b1;
+      clr_q         <= 1'b1;
+      done_q        <= 1'b0;
+      ovf_q         <= 1'b0;
+      err_q         <= 1'b0;
+      load_q        <= 1'b0;
+      count_q       <= '0;
     end else begin
-      start_d <= START;
-      cw_d    <= CODE_WR;
-      load_q  <= woken & cw_req;
-      cw_pend <= ~woken & cw_req;
-      ge_d    <= ge320;
+      start_d       <= START;
+      write_d       <= CODE_WR;
+      load_q        <= woken & write_request;
+      write_pending <= ~woken & write_request;
+      ge320_d       <= ge320_s;
 
       if (start_rise && state != S_WAKE) begin
-        state  <= S_REARM;
-        tcnt   <= '0;
-        rst_q  <= 1'b1;
-        clr_q  <= 1'b1;
-        done_q <= 1'b0;
-        ovf_q  <= 1'b0;
-        err_q  <= 1'b0;
+        state   <= S_REARM;
+        timer   <= '0;
+        rst_q   <= 1'b1;
+        clr_q   <= 1'b1;
+        done_q  <= 1'b0;
+        ovf_q   <= 1'b0;
+        err_q   <= 1'b0;
+        count_q <= '0;
       end else begin
         case (state)
           S_WAKE: begin
-            tcnt <= tcnt + 5'd1;
-            if (tcnt == 5'(N_WAKE - 1)) begin
+            timer <= timer + 5'd1;
+            if (timer == 5'(N_WAKE - 1)) begin
               state <= S_ARMED;
-              tcnt  <= '0;
+              timer <= '0;
               rst_q <= 1'b0;
               clr_q <= 1'b0;
             end
           end
 
           S_REARM: begin
-            tcnt <= tcnt + 5'd1;
-            if (tcnt == 5'(REARM_CYC - 1)) begin
+            timer <= timer + 5'd1;
+            if (timer == 5'(REARM_CYC - 1)) begin
               state <= S_ARMED;
-              tcnt  <= '0;
+              timer <= '0;
               rst_q <= 1'b0;
               clr_q <= 1'b0;
             end
           end
 
           S_ARMED: begin
-            div  <= '0;
-            stab <= '0;
-            last <= cnt_s[2];
             if (early) begin
-              state  <= S_IDLE;
-              done_q <= 1'b1;
-              ovf_q  <= 1'b1;
-              clr_q  <= 1'b1;
-            end else if (fired_s && passed_s) begin
+              state   <= S_IDLE;
+              done_q  <= 1'b1;
+              ovf_q   <= 1'b1;
+              clr_q   <= 1'b1;
+              count_q <= count_raw;
+            end else if (fired_s) begin
               state <= S_RUN;
             end
           end
 
+          // Clock stopped here until the watchdog expires or the count reaches 320. A ring that
+          // never stops ends at 320 with OVF, CLR held until START.
           S_RUN: begin
-            div <= div + 2'd1;
-            if (tick) begin
-              last <= cnt_s[2];
-              stab <= still ? stab + 3'd1 : 3'd0;
-            end
             if (early) begin
-              state  <= S_IDLE;
-              done_q <= 1'b1;
-              ovf_q  <= 1'b1;
-              clr_q  <= 1'b1;
-            end else if (done_det) begin
-              done_q <= 1'b1;
-              ovf_q  <= over300;
+              state   <= S_IDLE;
+              done_q  <= 1'b1;
+              ovf_q   <= 1'b1;
+              clr_q   <= 1'b1;
+              count_q <= count_raw;
+            end else if (watchdog_s) begin
+              done_q  <= 1'b1;
+              ovf_q   <= over300;
+              err_q   <= pass_s | ~passed_s;
+              count_q <= count_raw;
               if (pass_s) begin
                 state <= S_FLUSH;
-                err_q <= 1'b1;
                 clr_q <= 1'b1;
-                tcnt  <= '0;
+                timer <= '0;
               end else begin
                 state <= S_IDLE;
               end
             end
           end
 
+          // Ring filled: CLR held FLUSH_CYC cycles
           S_FLUSH: begin
-            tcnt <= tcnt + 5'd1;
-            if (tcnt == 5'(FLUSH_CYC - 1)) begin
+            timer <= timer + 5'd1;
+            if (timer == 5'(FLUSH_CYC - 1)) begin
               state <= S_IDLE;
-              tcnt  <= '0;
+              timer <= '0;
               clr_q <= 1'b0;
             end
           end
@@ -222,18 +240,20 @@ module gurtick_ctrl #(
       end
     end
 
+  // ---- outputs ----------------------------------------------------------------------------------
   assign RST      = rst_q;
   assign CLR      = clr_q;
   assign DONE     = done_q;
   assign OVF      = ovf_q;
   assign ERR      = err_q;
   assign LOAD     = load_q;
+  assign COUNT    = count_q;
   assign TRIM_OK  = 1'b0;
   assign TRIM_ERR = 1'b0;
   assign TSEL     = 1'b0;
   assign TRIAL    = 5'b0;
 
-  // TRIM is taken by the trim sequencer, which is not built yet.
+  // TRIM is for the trim sequencer
   logic unused_trim;
   assign unused_trim = TRIM;
 

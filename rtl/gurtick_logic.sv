@@ -1,10 +1,15 @@
-// Gurtick logic top: the pass counter and the controller. The counter's CLR is ctrl's CLR.
+// -------------------------------------------------------------------------------------------------
+// gurtick_logic.sv: whole Gurtick logic, counter front and ctrl
+// -------------------------------------------------------------------------------------------------
+// Top of the Icarus logic bench and of the flow. Macro runs split it: the front on kit-cell
+// transistors, the ctrl (with counter bits 1 to 9) co-simulated.
 module gurtick_logic (
     input  logic       CLK,
     input  logic       RST_N,
     input  logic       START,
     input  logic       FIRED,
     input  logic       PASS,
+    input  logic       DONE_RAW,
     input  logic       TRIM,
     input  logic       CODE_WR,
     output logic       RST,
@@ -20,14 +25,14 @@ module gurtick_logic (
     output logic [4:0] TRIAL
 );
 
-  logic passed, clr;
+  logic bit0, passed, clr;
 
   assign CLR = clr;
 
-  gurtick_counter u_counter (
+  gurtick_count_front u_front (
       .PASS  (PASS),
       .CLR   (clr),
-      .COUNT (COUNT),
+      .BIT0  (bit0),
       .PASSED(passed)
   );
 
@@ -37,8 +42,9 @@ module gurtick_logic (
       .START   (START),
       .FIRED   (FIRED),
       .PASS    (PASS),
+      .DONE_RAW(DONE_RAW),
+      .BIT0    (bit0),
       .PASSED  (passed),
-      .COUNT   (COUNT),
       .TRIM    (TRIM),
       .CODE_WR (CODE_WR),
       .RST     (RST),
@@ -50,6 +56,7 @@ module gurtick_logic (
       .TRIM_OK (TRIM_OK),
       .TRIM_ERR(TRIM_ERR),
       .TSEL    (TSEL),
+      .COUNT   (COUNT),
       .TRIAL   (TRIAL)
   );
 

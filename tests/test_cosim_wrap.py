@@ -1,5 +1,6 @@
-"""Tests of tools/synth/cosim_wrap.py (the d_cosim view of a synthesised block) and of the port
-mapping of ngspice's Icarus bridge that the view relies on."""
+# --------------------------------------------------------------------------------------------------
+# test_cosim_wrap.py: d_cosim view writer and the Icarus bridge's mapping
+# --------------------------------------------------------------------------------------------------
 
 import json
 import os
@@ -166,9 +167,10 @@ tran 0.1n 50n
 
 def test_generated_ctrl_view_on_ngspice(tmp_path):
     # The real ctrl: synthesise, then run its d_cosim instance as generated (lists and model) with
-    # digital stimulus. RST (out[0]) must fall on the 32nd rising CLK edge after RST_N (in[1])
-    # rises; COUNT9 held high must end the first armed cycle with DONE and OVF (COUNT0 high would
-    # not).
+    # digital stimulus. RST (out[0]) falls on the 32nd rising CLK edge after RST_N (in[1]) rises.
+    # FIRED rises at 170 ns with no pass; DONE_RAW, high from 150 ns (a watchdog run out while
+    # armed), falls at 170.1 ns and rises again at 190 ns: DONE and ERR on the third edge after
+    # 190 ns, and not before.
     out = tmp_path / "synth"
     subprocess.run(["bash", "tools/synth/synth.sh", str(out)], cwd=ROOT, check=True,
                    stdout=subprocess.PIPE)
@@ -179,15 +181,19 @@ def test_generated_ctrl_view_on_ngspice(tmp_path):
     assert model.group(2) == "$ROOT/build/logic/gurtick_ctrl.vvp"
     ins, outs = acosim.group(1).split(), acosim.group(2).split()
     assert ins[:2] == ["d_CLK", "d_RST_N"] and outs[:3] == ["q_RST", "q_CLR", "q_DONE"]
-    hi = {"d_COUNT9"}
     src = []
     for n in ins:
         if n == "d_CLK":
             src.append(f"v_{n} a_{n} 0 pulse(0 1.2 2.35n 50p 50p 2.3n 4.7n)")
         elif n == "d_RST_N":
             src.append(f"v_{n} a_{n} 0 pwl(0 0 10n 0 10.05n 1.2)")
+        elif n == "d_FIRED":
+            src.append(f"v_{n} a_{n} 0 pwl(0 0 170n 0 170.05n 1.2)")
+        elif n == "d_DONE_RAW":
+            src.append(f"v_{n} a_{n} 0 pwl(0 0 150n 0 150.05n 1.2 170.1n 1.2 170.15n 0 190n 0 "
+                       "190.05n 1.2)")
         else:
-            src.append(f"v_{n} a_{n} 0 {1.2 if n in hi else 0}")
+            src.append(f"v_{n} a_{n} 0 0")
     outs_a = " ".join(f"o_{n}" for n in outs)
     deck = f"""ctrl view
 {chr(10).join(src)}
@@ -199,18 +205,19 @@ aout [{' '.join(outs)}] [{outs_a}] dacm
 .model dacm dac_bridge out_low=0 out_high=1.2 t_rise=10p t_fall=10p
 {chr(10).join(f'r{k} o_{n} 0 1k' for k, n in enumerate(outs))}
 .control
-tran 0.1n 200n
+tran 0.1n 220n
 meas tran t_rst when v(o_q_RST)=0.6 fall=1
 meas tran t_done when v(o_q_DONE)=0.6 rise=1
-meas tran ovf find v(o_q_OVF) at=195n
-meas tran clr find v(o_q_CLR) at=195n
+meas tran err find v(o_q_ERR) at=215n
+meas tran ovf find v(o_q_OVF) at=215n
+meas tran clr find v(o_q_CLR) at=215n
 .endc
 .end
 """
     shutil.copy(out / "gurtick_ctrl.vvp", tmp_path / "ctrl.vvp")
     v = _ngspice_digital(tmp_path, deck)
     # rising edges at 2.375 + 4.7 k ns; RST_N rises at 10 ns, so edge k = 2 is the first and
-    # k = 33 the 32nd; the bridges add 30 ps.
+    # k = 33 the 32nd; DONE_RAW at 190 ns wakes the clock for k = 40, 41, 42; the bridges add 30 ps.
     assert v["t_rst"] == pytest.approx((2.375 + 4.7 * 33) * 1e-9, abs=0.1e-9)
-    assert v["t_done"] == pytest.approx((2.375 + 4.7 * 34) * 1e-9, abs=0.1e-9)
-    assert v["ovf"] > 1.1 and v["clr"] > 1.1
+    assert v["t_done"] == pytest.approx((2.375 + 4.7 * 42) * 1e-9, abs=0.1e-9)
+    assert v["err"] > 1.1 and v["ovf"] < 0.1 and v["clr"] < 0.1

@@ -36,3 +36,28 @@ def test_integrate_known_area_and_window(tmp_path):
     assert macro.integrate(w, "i(va)", 0.0, 5e-9) == pytest.approx(10e-15, rel=1e-6)
     with pytest.raises(macro.BenchError):
         macro.integrate(w, "i(va)", 5e-9, 30e-9)
+
+
+def test_conversion_energy_known_answer_and_signs(tmp_path):
+    # VA and VD sink 10 uA and 1 uA (ngspice gives a source's current as negative when it feeds the
+    # circuit); the reference ammeter carries +10 uA into the macro; 100 ns at 1.2 V; ctrl 5 pJ
+    path = tmp_path / "w.txt"
+    rows = [(t, -10e-6, -1e-6, 10e-6) for t in (0.0, 50e-9, 100e-9)]
+    path.write_text("\n".join(f"{t:.9e} {a:.6e} {t:.9e} {d:.6e} {t:.9e} {r:.6e}" for t, a, d, r in rows) + "\n")
+    w = waves.read(path, ["i(va)", "i(vd)", "i(virefm)"])
+    corner = macro.Corner("typical", 1.2, 1.2, 27.0, Path("h"), Path("n"), tmp_path)
+    e = macro.conversion_energy(corner, w, 0.0, 100e-9, 5e-12)
+    assert e["e_vdda_pj"] == pytest.approx(1.2, rel=1e-6)
+    assert e["e_vddd_front_pj"] == pytest.approx(0.12, rel=1e-6)
+    assert e["e_ref_pj"] == pytest.approx(1.2, rel=1e-6)
+    assert e["e_conv_5ns_pj"] == pytest.approx(7.52, rel=1e-6)
+    assert e["logic_share_pct"] == pytest.approx(100 * 5.12 / 7.52, rel=1e-6)
+
+
+def test_conversion_energy_window_outside_the_run_fails(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("0 -1e-6 0 0 0 0\n1e-8 -1e-6 1e-8 0 1e-8 0\n")
+    w = waves.read(path, ["i(va)", "i(vd)", "i(virefm)"])
+    corner = macro.Corner("typical", 1.2, 1.2, 27.0, Path("h"), Path("n"), tmp_path)
+    with pytest.raises(macro.BenchError):
+        macro.conversion_energy(corner, w, 0.0, 2e-8, 0.0)

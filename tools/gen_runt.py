@@ -25,12 +25,14 @@ L = ["* runt: a runt at the pass buffer's input into the ripple counter (design-
      "* must read 16, so a dead counter does not pass. Sources are 50 ohm.",
      ".include build/logic/gurtick_counter.spice",
      "VA vdda 0 {vdd}", "VD vddd 0 {vddd}", "VPD pd 0 0",
+     "* the ring's VBN for the pass watchdog: a diode of four VBN units on the 10 uA reference",
+     "IVBN vdda vbn 10u", "XDVBN vbn vbn 0 0 sg13_lv_nmos w=2u l=1u",
      "* CLR high at the start gives the flops a defined state for the operating point",
      "VCLR clr 0 pwl(0 {vddd} 0.5n {vddd} 0.55n 0)"]
 for name, runt in CASES.items():
     pwl = " ".join(f"{t:.4e} {{{v:g}*vdd}}" for t, v in pulses() + runt)
     L += [f"* copy {name}", f"V{name} s{name} 0 pwl({pwl})", f"R{name} s{name} in{name} 50",
-          f"XB{name} in{name} pass{name} pd vdda 0 passbuf",
+          f"XB{name} in{name} pass{name} 0 clr pd vbn vdda 0 done{name} passbuf",
           f"XC{name} pass{name} clr " + " ".join(f"q{name}_{i}" for i in range(10)) + f" pd{name} vddd 0 gurtick_counter"]
 L += [".tran 10p 76n", ".control", "run"]
 for name in CASES:

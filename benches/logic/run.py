@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
-"""Logic bench of the Gurtick macro: builds and runs benches/logic/tb_gurtick_logic.sv in Icarus
-twice, on the RTL (rtl/) and on the gate-level netlist synthesised from it (tools/synth/synth.sh,
-into a temporary folder) with the kit's standard-cell Verilog models. Prints two figures, summed
-over both runs:
+# --------------------------------------------------------------------------------------------------
+# run.py: Gurtick logic bench, RTL and gate level in Icarus
+# --------------------------------------------------------------------------------------------------
+"""Gurtick logic bench (Icarus).
 
-    failures = N
-    unknown_outputs = N
-
-Everything else goes to stderr. Exits non-zero if a build or a simulation fails or a run prints no
-result line (a crash is never a zero).
+Prints three figures; everything else goes to stderr:
+    failures = N                      summed over the RTL and the gate-level run
+    unknown_outputs = N               summed over both runs
+    gated_edges_per_conversion = N    largest of both runs
+Exits non-zero when a build or a simulation fails or a run prints no result line.
 
 Usage, from the project root: python3 benches/logic/run.py [--rtl-only] [--netlist FILE.v]
 """
@@ -24,8 +24,10 @@ import tempfile
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 BENCH = "benches/logic/tb_gurtick_logic.sv"
 ICG_MODEL = "benches/logic/sg13g2_lgcp_1_model.v"
-RTL = ["rtl/gurtick_counter.sv", "rtl/gurtick_ctrl.sv", "rtl/gurtick_logic.sv"]
-RESULT_RE = re.compile(r"^RESULT failures (\d+) unknown_outputs (\d+)\s*$")
+RTL = ["rtl/gurtick_count_front.sv", "rtl/gurtick_count_back.sv", "rtl/gurtick_ctrl.sv",
+       "rtl/gurtick_logic.sv"]
+RESULT_RE = re.compile(
+    r"^RESULT failures (\d+) unknown_outputs (\d+) gated_edges_per_conversion (-?\d+)\s*$")
 # Icarus reports on the kit's specify blocks, which a zero-delay run does not use.
 ICARUS_NOISE = re.compile(r"sorry: ifnone with an edge-sensitive path is not supported"
                           r"|warning: .*timescale|: inherits timescale")
@@ -55,13 +57,16 @@ def run(cmd, what):
 
 
 def parse_result(out, what):
-    """Return (failures, unknown_outputs) from the bench's output; raise unless exactly one
-    result line is there."""
+    """Return (failures, unknown_outputs, gated_edges_per_conversion) from the bench's output;
+    raise unless exactly one result line is there and it counted at least one conversion."""
     hits = [RESULT_RE.match(l) for l in out.splitlines()]
     hits = [h for h in hits if h]
     if len(hits) != 1:
         raise BenchError(f"{what}: expected one RESULT line, found {len(hits)}")
-    return int(hits[0].group(1)), int(hits[0].group(2))
+    edges = int(hits[0].group(3))
+    if edges < 0:
+        raise BenchError(f"{what}: no conversion counted its clock edges")
+    return int(hits[0].group(1)), int(hits[0].group(2)), edges
 
 
 def simulate(sources, defines, tmp, tag):
@@ -73,9 +78,9 @@ def simulate(sources, defines, tmp, tag):
     for line in out.splitlines():
         if line.startswith(("FAIL", "UNKNOWN")):
             log(f"{tag}: {line}")
-    f, u = parse_result(out, tag)
-    log(f"{tag}: {f} failures, {u} unknown output bits")
-    return f, u
+    f, u, e = parse_result(out, tag)
+    log(f"{tag}: {f} failures, {u} unknown output bits, {e} gated clock edges per conversion")
+    return f, u, e
 
 
 def main(argv=None):
@@ -87,10 +92,12 @@ def main(argv=None):
         need("iverilog")
         need("vvp")
         total_f = total_u = 0
+        edges = []
         with tempfile.TemporaryDirectory(prefix="gurtick_logic_") as tmp:
-            f, u = simulate(RTL + [ICG_MODEL], [], tmp, "rtl")
+            f, u, e = simulate(RTL + [ICG_MODEL], [], tmp, "rtl")
             total_f += f
             total_u += u
+            edges.append(e)
             if not a.rtl_only:
                 pdk = os.environ.get("PDK_ROOT")
                 if not pdk:
@@ -110,14 +117,16 @@ def main(argv=None):
                     out = os.path.join(tmp, "synth")
                     run(["bash", "tools/synth/synth.sh", out], "synthesis")
                     netlist = os.path.join(out, "gurtick_logic.v")
-                f, u = simulate([netlist] + cells, ["GATE_LEVEL"], tmp, "gate-level")
+                f, u, e = simulate([netlist] + cells, ["GATE_LEVEL"], tmp, "gate-level")
                 total_f += f
                 total_u += u
+                edges.append(e)
     except BenchError as e:
         log(f"run.py: error: {e}")
         return 1
     print(f"failures = {total_f}")
     print(f"unknown_outputs = {total_u}")
+    print(f"gated_edges_per_conversion = {max(edges)}")
     return 0
 
 

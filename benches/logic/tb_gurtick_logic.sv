@@ -1,41 +1,42 @@
-// Self-checking Icarus bench of the Gurtick logic (pass counter and controller) around a
-// behavioural model of the analog side. Runs on the RTL (rtl/) or on the synthesised gate-level
-// netlist with the kit's cell models (define GATE_LEVEL); the module under test is gurtick_logic
-// either way.
-//
-// Analog model:
-//   former  FIRED rises 0.2 ns after a hit taken while RST is low, and falls 1 ns after RST rises.
-//   ring    after the hit, n PASS pulses one loop delay T apart (the first one T after the hit), each
-//           w wide; w >= T means the ring is full: PASS rises at the first pass and stays high.
-//           n < 0 is a pulse that never dies. CLR high stops the ring and holds PASS low.
-//
-// Prints "FAIL: ..." for each failed check and ends with one line
-//   RESULT failures N unknown_outputs M
-// where M counts output bits that are X or Z in the reset test (checked after each release of
-// RST_N, after the wake sequence and throughout the run).
+// -------------------------------------------------------------------------------------------------
+// tb_gurtick_logic.sv: self-checking logic bench around a behavioural analog side
+// -------------------------------------------------------------------------------------------------
+// Runs on the RTL or on the gate-level netlist (define GATE_LEVEL). Ends with one line:
+//   RESULT failures N unknown_outputs M gated_edges_per_conversion E
 `timescale 1ns / 1ps
 
 module tb_gurtick_logic;
 
   // ---- DUT --------------------------------------------------------------------------------------
   logic       CLK = 1'b0, RST_N = 1'b0, START = 1'b0, FIRED = 1'b0, PASS = 1'b0;
-  logic       TRIM = 1'b0, CODE_WR = 1'b0;
+  logic       DONE_RAW = 1'b0, TRIM = 1'b0, CODE_WR = 1'b0;
   wire        RST, CLR, DONE, OVF, ERR, LOAD, TRIM_OK, TRIM_ERR, TSEL;
   wire  [9:0] COUNT;
   wire  [4:0] TRIAL;
 
   gurtick_logic dut (
-      .CLK(CLK), .RST_N(RST_N), .START(START), .FIRED(FIRED), .PASS(PASS), .TRIM(TRIM),
-      .CODE_WR(CODE_WR), .RST(RST), .CLR(CLR), .DONE(DONE), .OVF(OVF), .ERR(ERR), .LOAD(LOAD),
-      .TRIM_OK(TRIM_OK), .TRIM_ERR(TRIM_ERR), .TSEL(TSEL), .COUNT(COUNT), .TRIAL(TRIAL)
+      .CLK(CLK), .RST_N(RST_N), .START(START), .FIRED(FIRED), .PASS(PASS), .DONE_RAW(DONE_RAW),
+      .TRIM(TRIM), .CODE_WR(CODE_WR), .RST(RST), .CLR(CLR), .DONE(DONE), .OVF(OVF), .ERR(ERR),
+      .LOAD(LOAD), .TRIM_OK(TRIM_OK), .TRIM_ERR(TRIM_ERR), .TSEL(TSEL), .COUNT(COUNT),
+      .TRIAL(TRIAL)
   );
 
   wire [26:0] outs = {RST, CLR, DONE, OVF, ERR, LOAD, TRIM_OK, TRIM_ERR, TSEL, COUNT, TRIAL};
 
+`ifdef GATE_LEVEL
+  wire gclk = dut.\u_ctrl.gclk ;
+`else
+  wire gclk = dut.u_ctrl.gclk;
+`endif
+
   // ---- bookkeeping ------------------------------------------------------------------------------
-  integer failures = 0;
+  integer failures        = 0;
   integer unknown_outputs = 0;
-  string  case_name = "init";
+  integer edges_max       = -1;
+  string  case_name       = "init";
+  bit     run_watch       = 0;
+  integer run_edges       = 0;
+  real    t_out_first     = -1.0;
 
   task automatic check(input bit ok, input string msg);
     if (!ok) begin
@@ -53,7 +54,7 @@ module tb_gurtick_logic;
     unknown_outputs += n;
   endtask
 
-  // Any X or Z on an output while RST_N is high and settled is an unknown output too.
+  // Any X or Z on an output while RST_N is high and settled
   bit watch_x = 0;
   always @(outs) if (watch_x) begin
     #0.01;
@@ -73,10 +74,16 @@ module tb_gurtick_logic;
     #(tclk / 4);
   endtask
 
-  // ---- analog model -----------------------------------------------------------------------------
-  integer ring_n = 0;
-  real    ring_t = 6.6, ring_w = 1.0, runt_w = 0.1;
-  real    t_hit = 0.0, t_last_pass = 0.0;
+  // ---- analog side: former and ring -------------------------------------------------------------
+  // FIRED 0.2 ns after a hit taken with RST low, low 1 ns after RST rises. The ring sends n PASS
+  // pulses one loop delay apart, the first one loop delay after the hit; a width of one loop delay
+  // or more fills the ring (PASS high for good); n < 0 never ends; CLR stops it.
+  integer ring_n      = 0;
+  real    ring_t      = 6.6;
+  real    ring_w      = 1.0;
+  real    runt_w      = 0.1;
+  real    t_hit       = 0.0;
+  real    t_last_pass = 0.0;
   integer passes_sent = 0;
   event   hit_ev;
 
@@ -84,11 +91,11 @@ module tb_gurtick_logic;
 
   always @(hit_ev) begin : ring_proc
     integer k;
-    if (RST !== 1'b0 || FIRED) disable ring_proc;  // former in reset, or already fired
+    if (RST !== 1'b0 || FIRED) disable ring_proc;
     t_hit = $realtime;
     #0.2 FIRED = 1'b1;
     #(ring_t - 0.2);
-    if (ring_w >= ring_t) begin  // ring full: the pulse fills the loop, PASS stays high
+    if (ring_w >= ring_t) begin
       if (!CLR) begin
         PASS = 1'b1;
         passes_sent++;
@@ -100,7 +107,7 @@ module tb_gurtick_logic;
         PASS = 1'b1;
         passes_sent++;
         t_last_pass = $realtime;
-        if (ring_n > 0 && k == ring_n - 1 && runt_w > 0) begin  // a narrow last pass
+        if (ring_n > 0 && k == ring_n - 1 && runt_w > 0) begin  // narrow last pass
           #(runt_w) PASS = 1'b0;
           #(ring_t - runt_w);
         end else begin
@@ -116,8 +123,40 @@ module tb_gurtick_logic;
     PASS = 1'b0;
   end
 
+  // ---- analog side: pass watchdog ---------------------------------------------------------------
+  // DONE_RAW falls wd_fall after a restart (FIRED or a PASS rising edge) and rises 1.5 loop delays
+  // after the last restart; low while CLR. With wd_free the ramp also runs from CLR falling, so
+  // DONE_RAW is already high when a late hit comes.
+  bit     wd_free    = 1;
+  real    wd_fall    = 0.1;
+  integer wd_kicks   = 0;
+  integer wd_due     = 0;
+  real    t_done_raw = -1.0;
+
+  task automatic wd_kick();
+    wd_kicks++;
+    DONE_RAW <= #(wd_fall) 1'b0;
+    wd_due   <= #(1.5 * ring_t) wd_kicks;
+  endtask
+
+  always @(posedge FIRED) wd_kick();
+  always @(posedge PASS) wd_kick();
+  always @(negedge CLR) if (wd_free) wd_kick();
+  always @(posedge CLR) begin
+    wd_kicks++;
+    DONE_RAW = 1'b0;
+  end
+  always @(wd_due) if (wd_due == wd_kicks && CLR === 1'b0) begin
+    DONE_RAW   = 1'b1;
+    t_done_raw = $realtime;
+  end
+
   task automatic hit();
     passes_sent = 0;
+    t_done_raw  = -1.0;
+    run_watch   = 1;
+    run_edges   = 0;
+    t_out_first = -1.0;
     ->hit_ev;
     #0.5;
   endtask
@@ -132,6 +171,8 @@ module tb_gurtick_logic;
   always @(negedge LOAD) load_width = $realtime - t_load_rise;
 
   real t_done_rise = 0.0;  // set by wait_done
+  real t_done_edge = -1.0;
+  always @(posedge DONE) t_done_edge = $realtime;
 
   real t_clr_rise = 0.0, clr_width = 0.0, t_clr_fall = 0.0, t_rst_rise = 0.0, rst_width = 0.0;
   always @(posedge CLR) t_clr_rise = $realtime;
@@ -142,36 +183,42 @@ module tb_gurtick_logic;
   always @(posedge RST) t_rst_rise = $realtime;
   always @(negedge RST) rst_width = $realtime - t_rst_rise;
 
-  real t_c2 = 0.0;  // last change of COUNT[2]
-  always @(COUNT[2]) t_c2 = $realtime;
-
-  integer max_count = 0;
-  always @(COUNT) if (!$isunknown(COUNT) && COUNT > max_count) max_count = COUNT;
-
-`ifdef GATE_LEVEL
-  wire gclk = dut.\u_ctrl.gclk ;
-`else
-  wire gclk = dut.u_ctrl.gclk;
-`endif
   integer gclk_edges = 0;
   always @(posedge gclk) gclk_edges++;
 
+  // COUNT pins still while DONE is high (a change in DONE's own step is its load)
+  always @(COUNT) begin : count_watch
+    real t;
+    t = $realtime;
+    #0.01;
+    if (DONE === 1'b1 && t_done_edge < t)
+      check(0, $sformatf("COUNT changed to %0d while DONE was high", COUNT));
+  end
+
+  // Nothing the logic drives moves from the hit until DONE; the clock is stopped from three
+  // cycles after FIRED until DONE_RAW.
+  always @(outs) if (run_watch && t_out_first < 0) t_out_first = $realtime;
+  always @(posedge gclk)
+    if (run_watch && DONE_RAW !== 1'b1 && $realtime > t_hit + 0.2 + 3 * tclk + 0.5) run_edges++;
+
   // ---- sequences --------------------------------------------------------------------------------
 
-  // Resets with CLK period tp, checks the outputs for X/Z after the release of RST_N and the wake
-  // length, and returns once armed (RST low).
+  // Reset with CLK period tp; checks for X or Z while RST_N is low, after its release and after
+  // the wake; returns once armed.
   task automatic power_up(input real tp);
     real    t_rel, t_first, t_fall;
     integer n;
-    watch_x = 0;
-    RST_N = 1'b0;
-    START = 1'b0;
-    CODE_WR = 1'b0;
-    TRIM = 1'b0;
-    ring_n = 0;
+    watch_x   = 0;
+    run_watch = 0;
+    RST_N     = 1'b0;
+    START     = 1'b0;
+    CODE_WR   = 1'b0;
+    TRIM      = 1'b0;
+    ring_n    = 0;
     #(3 * tclk);
     tclk = tp;
     #(3 * tclk);
+    count_unknown("while RST_N is low");
     @(negedge CLK);
     #(tclk / 4);
     RST_N = 1'b1;
@@ -200,14 +247,13 @@ module tb_gurtick_logic;
     check(n == 32, $sformatf("wake holds RST for %0d clock cycles, expected 32", n));
     check(CLR === 1'b0, "CLR released with RST after wake");
     count_unknown("after wake");
-    check(DONE === 1'b0 && OVF === 1'b0 && ERR === 1'b0 && LOAD === 1'b0,
-          "flags low after wake");
+    check(DONE === 1'b0 && OVF === 1'b0 && ERR === 1'b0 && LOAD === 1'b0, "flags low after wake");
     check(COUNT === 10'd0, "count 0 after wake");
     check({TRIM_OK, TRIM_ERR, TSEL, TRIAL} === 8'd0, "trim outputs tied low");
     #(tclk / 4);
   endtask
 
-  // Waits for DONE up to tmax ns; returns 1 if it rose.
+  // Waits for DONE up to tmax ns; seen is 1 if it rose.
   task automatic wait_done(input real tmax, output bit seen);
     seen = 0;
     fork
@@ -219,48 +265,62 @@ module tb_gurtick_logic;
       #(tmax);
     join_any
     disable fork;
-    #0.1;  // let the other outputs of the same clock edge settle (zero-delay gate models)
+    #0.1;  // zero-delay gates: other outputs of the same edge
   endtask
 
-  // One conversion: hit after `delay` ns, n passes of loop delay t, width w; checks DONE timing,
-  // COUNT, OVF and ERR.
+  // Checks common to every end: DONE after DONE_RAW (or the early end), outputs still during the
+  // run, clock stopped while the ring runs.
+  task automatic check_end(input bit by_watchdog);
+    real latency;
+    run_watch = 0;
+    check(t_out_first < 0 || t_out_first > t_done_rise - 0.001, $sformatf(
+          "an output moved %0.2f ns after the hit, before DONE", t_out_first - t_hit));
+    if (by_watchdog)
+      check(run_edges == 0, $sformatf("%0d ctrl clock edges while the ring ran", run_edges));
+    else  // woken at 320: two synchroniser stages, a second sample, the end
+      check(run_edges <= 5, $sformatf("%0d ctrl clock edges at the early end, expected at most 5",
+                                      run_edges));
+    if (by_watchdog) begin
+      check(t_done_raw > 0, "DONE_RAW rose before DONE");
+      latency = (t_done_rise - t_done_raw) / tclk;
+      check(latency >= 1.0 && latency <= 4.0, $sformatf(
+            "DONE %0.2f clock cycles after DONE_RAW, expected 1 to 4", latency));
+    end
+  endtask
+
+  // One conversion: hit after `delay` ns, n passes of loop delay t and width w.
   task automatic conversion(input real delay, input integer n, input real t, input real w,
                             input bit exp_ovf);
-    bit  seen;
-    real latency, t_ref;
+    bit     seen;
+    integer g0, edges;
     ring_n = n;
     ring_t = t;
     ring_w = w;
     #(delay);
     check(DONE === 1'b0, "DONE low before the hit");
+    g0 = gclk_edges;
     hit();
     wait_done(n * t + 60 * tclk + 100, seen);
     check(seen, "DONE rises");
     if (seen) begin
+      check_end(1);
       check(passes_sent == n, $sformatf("model sent %0d passes, expected %0d", passes_sent, n));
-      check(t_done_rise > t_last_pass, $sformatf(
-            "DONE %0.2f ns after the hit, before the last pass at %0.2f ns",
-            t_done_rise - t_hit, t_last_pass - t_hit));
-      latency = (t_done_rise - t_last_pass) / tclk;
-      check(latency < 30.0, $sformatf("DONE %0.1f clock cycles after the last pass", latency));
-      // DONE needs COUNT[2] still over 4 intervals of 4 clocks (16 cycles), counted from its last
-      // change or from the first pass (the timer starts only then), plus 1 to 2 cycles of
-      // synchroniser and 0 to 3 of divider phase: 17 to 21 cycles, 22 with a cycle of margin.
-      t_ref = (t_c2 > t_hit + t) ? t_c2 : t_hit + t;
-      latency = (t_done_rise - t_ref) / tclk;
-      check(latency >= 17.0 && latency <= 22.0, $sformatf(
-            "DONE %0.1f clock cycles after COUNT[2] last moved or the first pass, expected 17 to 22",
-            latency));
-      #(2 * tclk);
-      check(COUNT === n[9:0], $sformatf("COUNT %0d, expected %0d", COUNT, n));
+      check(t_done_rise > t_last_pass, "DONE after the last pass");
+      check(COUNT === n[9:0], $sformatf("COUNT %0d at DONE, expected %0d", COUNT, n));
       check(OVF === exp_ovf, $sformatf("OVF %b, expected %b", OVF, exp_ovf));
       check(ERR === 1'b0, "ERR low");
       check(CLR === 1'b0 && RST === 1'b0, "RST and CLR low at a normal DONE");
+      #(5 * tclk);
+      edges = gclk_edges - g0;
+      if (edges > edges_max) edges_max = edges;
+      check(edges <= 8, $sformatf("%0d ctrl clock edges in the conversion, expected at most 8",
+                                  edges));
+      check(COUNT === n[9:0], $sformatf("COUNT %0d after DONE, expected %0d", COUNT, n));
     end
   endtask
 
-  // Rising START for `len` clock cycles; checks the re-arm pulse: RST and CLR high for the 2 clock
-  // cycles after the edge that takes START (CLR may already be high, held by an early end).
+  // Rising START for `len` clock cycles; RST and CLR high for the 2 cycles after the edge that
+  // takes START (CLR may already be high, held by an early end).
   task automatic do_start(input integer len);
     real t_start;
     cycles(1);
@@ -286,25 +346,26 @@ module tb_gurtick_logic;
 
     #0.3;
 
-    // Late hit (R1): no DONE while waiting, right count afterwards.
+    // ---- arming and normal conversions
     case_name = "late hit";
     power_up(4.7);
     conversion(1500.0, 100, 6.6, 1.0, 1'b0);
 
-    // Hit right after arming.
     case_name = "early hit";
     power_up(4.7);
     conversion(1.0, 57, 7.0, 1.0, 1'b0);
 
-    // Re-arm with START and convert again; a long START pulse re-arms once.
     case_name = "START re-arm";
     do_start(1);
     conversion(30.0, 42, 6.6, 1.0, 1'b0);
     do_start(6);
     conversion(200.0, 5, 6.6, 1.0, 1'b0);
 
-    // START held high through a whole conversion and released in the idle state (clock gated):
-    // the next START must still re-arm.
+    case_name = "late hit after START";
+    do_start(1);
+    conversion(2500.0, 64, 6.6, 1.0, 1'b0);
+
+    // START held through a whole conversion, released in idle (clock gated)
     case_name = "long START";
     cycles(1);
     START = 1'b1;
@@ -314,6 +375,7 @@ module tb_gurtick_logic;
     ring_w = 1.0;
     hit();
     wait_done(300.0, seen);
+    run_watch = 0;
     check(seen && COUNT === 10'd3, "conversion with START held high");
     cycles(10);
     START = 1'b0;
@@ -321,29 +383,74 @@ module tb_gurtick_logic;
     do_start(1);
     conversion(20.0, 8, 6.6, 1.0, 1'b0);
 
-    // No hit: no DONE.
+    // Watchdog held low until FIRED
+    case_name = "watchdog idle before FIRED";
+    wd_free = 0;
+    power_up(4.7);
+    conversion(300.0, 90, 6.6, 1.0, 1'b0);
+    do_start(1);
+    conversion(3.0, 2, 6.6, 1.0, 1'b0);
+    wd_free = 1;
+
+    // The ctrl must not rely on the restart's speed: DONE_RAW still high 12 ns after FIRED
+    case_name = "slow watchdog restart";
+    power_up(4.7);
+    wd_fall = 12.0;
+    conversion(300.0, 40, 9.0, 1.0, 1'b0);
+    wd_fall = 0.1;
+
+    // An expiry from arming that races FIRED: DONE_RAW high from 0.05 to 0.1 ns after FIRED
+    case_name = "watchdog expiry at FIRED";
+    wd_free = 0;
+    power_up(4.7);
+    DONE_RAW <= #0.25 1'b1;
+    DONE_RAW <= #0.30 1'b0;
+    conversion(0.0, 70, 6.6, 1.0, 1'b0);
+    wd_free = 1;
+
+    // ---- no hit, no pass
     case_name = "no hit";
     power_up(4.7);
     ring_n = 0;
     #(3000.0);
+    check(DONE_RAW === 1'b1, "bench: watchdog expired while armed");
     check(DONE === 1'b0, "no DONE without a hit");
     check(COUNT === 10'd0, "count 0 without a hit");
 
-    // A hit whose pulse never reaches the counter (no pass): the done timer waits for the first
-    // pass, so DONE stays low (FIRED alone does not start it).
-    case_name = "hit without a pass";
+    // FIRED with no pass: the watchdog restarted by FIRED expires
+    case_name = "FIRED without a pass";
     do_start(1);
     ring_n = 0;
     ring_t = 6.6;
     ring_w = 1.0;
     #(20.0);
     hit();
-    #(2000.0);
-    check(FIRED === 1'b1 && DONE === 1'b0, "no DONE after FIRED without a pass");
+    wait_done(40 * tclk, seen);
+    check(seen, "DONE after FIRED without a pass");
+    if (seen) begin
+      check_end(1);
+      check(ERR === 1'b1 && OVF === 1'b0, "ERR (not OVF) without a pass");
+      check(COUNT === 10'd0, "count 0 without a pass");
+      check(CLR === 1'b0, "CLR low after FIRED without a pass");
+    end
     do_start(1);
+    conversion(20.0, 3, 6.6, 1.0, 1'b0);
 
-    // Clock gating: stopped in the idle DONE state, running while armed.
+    case_name = "FIRED without a pass, 5.5 ns loop";
+    wd_free = 0;
+    do_start(1);
+    ring_n = 0;
+    ring_t = 5.5;
+    #(7.0);
+    hit();
+    wait_done(40 * tclk, seen);
+    check(seen && ERR === 1'b1 && COUNT === 10'd0, "DONE and ERR, count 0");
+    if (seen) check_end(1);
+    wd_free = 1;
+
+    // ---- clock gate: running while armed, stopped in idle
     case_name = "clock gate";
+    do_start(1);
     g0 = gclk_edges;
     #(20 * tclk);
     check(gclk_edges - g0 >= 19, "ctrl clock runs while armed");
@@ -353,8 +460,7 @@ module tb_gurtick_logic;
     #(50 * tclk);
     check(gclk_edges == g0, $sformatf("ctrl clock gated in idle DONE (%0d edges)", gclk_edges - g0));
 
-    // CODE_WR: one LOAD pulse of one clock, in the idle DONE state (gated clock) and while armed,
-    // for a short and a long CODE_WR.
+    // ---- CODE_WR: one LOAD pulse of one clock, in idle (gated clock) and while armed
     case_name = "CODE_WR";
     l0 = load_pulses;
     cycles(1);
@@ -394,7 +500,7 @@ module tb_gurtick_logic;
                                            load_pulses - l0));
     check($rtoi(load_width / tclk + 0.5) == 1, "LOAD one clock wide while armed");
 
-    // CODE_WR during wake: no LOAD while waking, one LOAD once woken.
+    // CODE_WR during wake: kept, loaded once woken
     case_name = "CODE_WR in wake";
     watch_x = 0;
     RST_N = 1'b0;
@@ -414,7 +520,21 @@ module tb_gurtick_logic;
                                            load_pulses - l0));
     watch_x = 1;
 
-    // Ring full (pulse width equal to the loop delay): PASS stuck high, ERR and a 4-cycle flush.
+    // ---- START while the ring runs (clock stopped): re-arm, no DONE
+    case_name = "START in the run";
+    do_start(1);
+    ring_n = 200;
+    ring_t = 6.6;
+    ring_w = 1.0;
+    hit();
+    #(400.0);
+    check(DONE === 1'b0, "no DONE while the ring runs");
+    run_watch = 0;
+    do_start(1);
+    check(PASS === 1'b0, "ring cleared by the re-arm");
+    conversion(20.0, 11, 6.6, 1.0, 1'b0);
+
+    // ---- ring full: PASS high for good, ERR and a 4-cycle flush
     case_name = "ring full";
     power_up(4.7);
     ring_n = 1;
@@ -423,8 +543,10 @@ module tb_gurtick_logic;
     hit();
     wait_done(100 * tclk, seen);
     check(seen, "DONE rises with the ring full");
-    check(ERR === 1'b1, "ERR at DONE with PASS high");
+    if (seen) check_end(1);
+    check(ERR === 1'b1 && OVF === 1'b0, "ERR at DONE with PASS high");
     check(CLR === 1'b1, "CLR held at DONE with PASS high");
+    check(COUNT === 10'd1, $sformatf("COUNT %0d with the ring full, expected 1", COUNT));
     wait (CLR === 1'b0);
     #0.1;
     cycles(1);
@@ -432,11 +554,11 @@ module tb_gurtick_logic;
           $sformatf("flush CLR %0.2f clock cycles, expected 4", clr_width / tclk));
     check(PASS === 1'b0, "flush clears the ring");
     check(DONE === 1'b1 && ERR === 1'b1 && OVF === 1'b0, "DONE and ERR kept after the flush");
-    check(COUNT === 10'd0, "count cleared by the flush");
+    check(COUNT === 10'd1, "COUNT kept across the flush");
     do_start(1);
     conversion(50.0, 77, 6.6, 1.0, 1'b0);
 
-    // Missing CLK edge at the former: INJ never falls, PASS high for good: ERR.
+    // Missing CLK edge at the former: INJ never falls, PASS high for good
     case_name = "missing CLK edge";
     power_up(3.5);
     ring_n = 1;
@@ -445,10 +567,11 @@ module tb_gurtick_logic;
     hit();
     wait_done(100 * tclk, seen);
     check(seen && ERR === 1'b1, "ERR when the former's pulse never ends");
+    if (seen) check_end(1);
     #(10 * tclk);
     check(PASS === 1'b0 && CLR === 1'b0, "ring flushed, CLR released");
 
-    // Counts around full scale.
+    // ---- counts around full scale
     case_name = "count 300";
     power_up(4.7);
     conversion(20.0, 300, 5.5, 1.0, 1'b0);
@@ -465,26 +588,32 @@ module tb_gurtick_logic;
     do_start(1);
     conversion(20.0, 12, 6.6, 1.0, 1'b0);
 
-    // A pulse that never dies: early end at 320 with DONE, OVF and CLR held until START.
+    // ---- a ring that never stops: early end at 320, DONE, OVF and CLR held until START
     case_name = "endless pulse";
-    power_up(4.7);
-    ring_n = -1;
-    ring_t = 5.5;
-    ring_w = 1.0;
-    max_count = 0;
-    hit();
-    wait_done(400 * 5.5 + 100 * tclk, seen);
-    check(seen, "DONE rises on an endless pulse");
-    check(OVF === 1'b1 && ERR === 1'b0, "OVF (not ERR) on an endless pulse");
-    check(CLR === 1'b1, "CLR high at the early end");
-    check(max_count >= 320 && max_count <= 330, $sformatf("early end at count %0d", max_count));
-    #(100 * tclk);
-    check(CLR === 1'b1 && DONE === 1'b1 && OVF === 1'b1, "CLR, DONE and OVF held until START");
-    check(PASS === 1'b0 && COUNT === 10'd0, "ring stopped and count cleared");
-    do_start(1);
-    conversion(20.0, 33, 6.6, 1.0, 1'b0);
+    for (int i = 0; i < 2; i++) begin
+      power_up(i == 0 ? 4.7 : 3.5);
+      ring_n = -1;
+      ring_t = (i == 0) ? 5.5 : 9.0;
+      ring_w = 1.0;
+      hit();
+      wait_done(400 * ring_t + 100 * tclk, seen);
+      check(seen, "DONE rises on an endless pulse");
+      if (seen) begin
+        check_end(0);
+        check(OVF === 1'b1 && ERR === 1'b0, "OVF (not ERR) on an endless pulse");
+        check(CLR === 1'b1, "CLR high at the early end");
+        check(COUNT >= 320 && COUNT <= 330 && COUNT <= passes_sent && COUNT + 1 >= passes_sent,
+              $sformatf("early end at COUNT %0d after %0d passes", COUNT, passes_sent));
+        l0 = COUNT;
+        #(100 * tclk);
+        check(CLR === 1'b1 && DONE === 1'b1 && OVF === 1'b1, "CLR, DONE and OVF held until START");
+        check(PASS === 1'b0 && COUNT === l0[9:0], "ring stopped and COUNT kept");
+      end
+      do_start(1);
+      conversion(20.0, 33, 6.6, 1.0, 1'b0);
+    end
 
-    // Slow loop (9 ns) at the fastest and slowest CLK; fast loop (5.5 ns) at both.
+    // ---- slow loop (9 ns) and fast loop (5.5 ns) at the fastest and slowest CLK
     case_name = "9 ns loop, CLK 3.5 ns";
     power_up(3.5);
     conversion(200.0, 250, 9.0, 1.0, 1'b0);
@@ -505,16 +634,18 @@ module tb_gurtick_logic;
     conversion(11.0, 1, 5.5, 1.0, 1'b0);
 
     #(10 * tclk);
-    $display("RESULT failures %0d unknown_outputs %0d", failures, unknown_outputs);
+    $display("RESULT failures %0d unknown_outputs %0d gated_edges_per_conversion %0d", failures,
+             unknown_outputs, edges_max);
     $finish;
   end
 
-  // Guard: a hung bench is a failure, never a pass.
+  // A hung bench is a failure, never a pass.
   initial begin
     #(200_000.0);
     failures++;
     $display("FAIL: [%s] bench timed out", case_name);
-    $display("RESULT failures %0d unknown_outputs %0d", failures, unknown_outputs);
+    $display("RESULT failures %0d unknown_outputs %0d gated_edges_per_conversion %0d", failures,
+             unknown_outputs, edges_max);
     $finish;
   end
 

@@ -1,11 +1,13 @@
-# ORFS design configuration of the Gurtick logic (rtl/, top gurtick_logic) on the kit's stock flow
-# for ihp-sg13g2. Used by tools/flow/run.sh, which sets GURTICK_ROOT (the project root) and
-# WORK_HOME (build/flow).
+# --------------------------------------------------------------------------------------------------
+# config.mk: stock OpenROAD flow settings of the Gurtick logic
+# --------------------------------------------------------------------------------------------------
+# GURTICK_ROOT and WORK_HOME come from tools/flow/run.sh.
 export DESIGN_NAME     = gurtick_logic
 export DESIGN_NICKNAME = gurtick_logic
 export PLATFORM        = ihp-sg13g2
 
-export VERILOG_FILES = $(GURTICK_ROOT)/rtl/gurtick_counter.sv \
+export VERILOG_FILES = $(GURTICK_ROOT)/rtl/gurtick_count_front.sv \
+                       $(GURTICK_ROOT)/rtl/gurtick_count_back.sv \
                        $(GURTICK_ROOT)/rtl/gurtick_ctrl.sv \
                        $(GURTICK_ROOT)/rtl/gurtick_logic.sv
 export SYNTH_HDL_FRONTEND = slang

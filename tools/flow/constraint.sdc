@@ -1,5 +1,6 @@
-# Constraints of the Gurtick logic (top gurtick_logic) for the stock OpenROAD flow and its timing
-# reports (tools/flow/run.sh, tools/flow/report.tcl).
+# --------------------------------------------------------------------------------------------------
+# constraint.sdc: timing constraints of the Gurtick logic
+# --------------------------------------------------------------------------------------------------
 current_design gurtick_logic
 
 # CLK at the shortest period the specification allows (3.5 ns); the platform's 4.7 ns then has
@@ -26,23 +27,25 @@ set_input_delay -clock clk -max [expr {0.3 * $clk_period}] $sync_in
 set_input_delay -clock clk -min 0.0 $sync_in
 
 # Outputs registered on CLK: 30% of the period outside, no hold time needed outside.
-set sync_out [get_ports {RST CLR DONE OVF ERR LOAD TRIM_OK TRIM_ERR TSEL TRIAL[*]}]
+set sync_out [get_ports {RST CLR DONE OVF ERR LOAD TRIM_OK TRIM_ERR TSEL COUNT[*] TRIAL[*]}]
 set_output_delay -clock clk -max [expr {0.3 * $clk_period}] $sync_out
 set_output_delay -clock clk -min 0.0 $sync_out
 
-# Asynchronous inputs: FIRED and PASS from the analog side enter 2-flop synchronisers, RST_N from
-# the power switch resets every flip-flop. An arrival with no clock makes each port a start point;
-# each is bound to one period, with no hold check.
-set async_in [get_ports {RST_N FIRED PASS}]
+# Asynchronous inputs: FIRED, PASS and DONE_RAW from the analog side enter 2-flop synchronisers
+# (DONE_RAW also clocks the watchdog flop and wakes the clock gate), RST_N from the power switch
+# resets every flip-flop. An arrival with no clock makes each port a start point; each is bound to
+# one period, with no hold check.
+set async_in [get_ports {RST_N FIRED PASS DONE_RAW}]
 set_input_delay 0.0 $async_in
 set_max_delay $clk_period -ignore_clock_latency -from $async_in
 set_false_path -hold -from $async_in
 
-# The ripple counter: PASS and its own bits clock it (no clock defined). Its outputs cross into the
-# ctrl's synchronisers and go out on COUNT, which the platform reads once DONE is high. Bound to
-# one period from the flip-flops' outputs (OpenSTA takes them as internal start points, with a
-# warning that they are no start points of a clock), with no hold check.
-set count_q [get_pins -of_objects [get_cells -filter "ref_name =~ sg13g2_dfrbpq*" u_counter.*] \
-  -filter "direction == output"]
-set_max_delay $clk_period -ignore_clock_latency -from $count_q
-set_false_path -hold -from $count_q
+# Flip-flops on no clock: the ripple counter (PASS and its own bits clock it) and the watchdog
+# flop (DONE_RAW clocks it). Their outputs cross into synchronisers, the clock gate's enable and
+# the COUNT register, which loads them only once the ring has stopped. Bound to one period from
+# their outputs (OpenSTA takes them as internal start points, with a warning that they are no
+# start points of a clock), with no hold check.
+set async_q [get_pins -of_objects [get_cells -filter "ref_name =~ sg13g2_dfrbpq*" \
+  {u_front.* u_ctrl.u_back.* u_ctrl.expired*}] -filter "direction == output"]
+set_max_delay $clk_period -ignore_clock_latency -from $async_q
+set_false_path -hold -from $async_q

@@ -1,19 +1,11 @@
 #!/usr/bin/env bash
-# Synthesises the Gurtick logic (rtl/) to IHP SG13G2 standard cells with Yosys (read_slang, dfflibmap,
-# abc on the typical Liberty), three tops, each on its own, and writes under OUT (default build/logic):
-#   gurtick_logic.{v,json,spice}    the logic top (counter and ctrl), for the Icarus logic bench
-#   gurtick_counter.{v,json,spice}  the ripple counter, for the macro decks (kit cells)
-#   gurtick_ctrl.{v,json,spice}     the ctrl, for the macro decks (kit cells)
-#   gurtick_ctrl_cosim.v            Verilog wrapper of the gate-level ctrl for ngspice's d_cosim
-#   gurtick_ctrl_cosim.spice        subcircuit gurtick_ctrl (same name and ports as gurtick_ctrl.spice)
-#                                   running gurtick_ctrl.vvp in Icarus (tools/synth/cosim_wrap.py)
-#   gurtick_ctrl.vvp                the gate-level ctrl and wrapper compiled by iverilog with the kit's
-#                                   cell models
-#   TOP.log, TOP.stat.txt           Yosys log and cell statistics of each top
-# .v is gate-level Verilog, .json the mapped design, .spice a subcircuit on kit cells (json2spice.py).
-# Usage, from the project root: bash tools/synth/synth.sh [OUT]
+# --------------------------------------------------------------------------------------------------
+# synth.sh: Gurtick logic to IHP SG13G2 kit cells
+# --------------------------------------------------------------------------------------------------
+# Usage, from the project root: bash tools/synth/synth.sh [OUT]   (default build/logic)
 set -euo pipefail
 
+# ---- kit -----------------------------------------------------------------------------------------
 ROOT="$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)"
 OUT="${1:-build/logic}"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
@@ -36,8 +28,9 @@ export TMPDIR=/tmp
 # and the clock gate is only instantiated explicitly.
 DONT="-dont_use *sdf* -dont_use *sighold* -dont_use *ebuf* -dont_use *einv*"
 
-# synth_top TOP "RTL FILES" "PORTS": PORTS is the port order of the subcircuit (the declaration order
-# of the top in rtl/); json2spice.py fails if it does not name each port of the top exactly once.
+# ---- synthesis of one top ------------------------------------------------------------------------
+# synth_top TOP "RTL FILES" "PORTS"
+# read_slang reorders ports: json2spice.py takes PORTS and fails unless it names each port once.
 synth_top() {
   local top=$1 rtl=$2 ports=$3
   yosys -q -l "$OUT/$top.log" -p "
@@ -69,16 +62,26 @@ synth_top() {
   echo "synth.sh: $top: $(grep -E '^ +[0-9]+ .* cells$' "$OUT/$top.stat.txt" | awk '{print $1}') cells"
 }
 
-CTRL_PORTS="CLK RST_N START FIRED PASS PASSED COUNT TRIM CODE_WR RST CLR DONE OVF ERR LOAD TRIM_OK TRIM_ERR TSEL TRIAL"
+# ---- tops ----------------------------------------------------------------------------------------
+# Port orders are those of the subcircuits that the macro instantiates; keep them in step with
+# cells/gurtick.spice.
+FRONT_RTL="rtl/gurtick_count_front.sv"
+BACK_RTL="rtl/gurtick_count_back.sv"
+LOGIC_PORTS="CLK RST_N START FIRED PASS DONE_RAW TRIM CODE_WR RST CLR DONE OVF ERR LOAD TRIM_OK TRIM_ERR TSEL COUNT TRIAL"
+CTRL_PORTS="CLK RST_N START FIRED PASS DONE_RAW BIT0 PASSED TRIM CODE_WR RST CLR DONE OVF ERR LOAD TRIM_OK TRIM_ERR TSEL COUNT TRIAL"
 
-synth_top gurtick_logic "rtl/gurtick_counter.sv rtl/gurtick_ctrl.sv rtl/gurtick_logic.sv" \
-  "CLK RST_N START FIRED PASS TRIM CODE_WR RST CLR DONE OVF ERR LOAD TRIM_OK TRIM_ERR TSEL COUNT TRIAL"
-synth_top gurtick_counter rtl/gurtick_counter.sv "PASS CLR COUNT PASSED"
-synth_top gurtick_ctrl rtl/gurtick_ctrl.sv "$CTRL_PORTS"
+# whole logic: Icarus bench
+synth_top gurtick_logic "$FRONT_RTL $BACK_RTL rtl/gurtick_ctrl.sv rtl/gurtick_logic.sv" "$LOGIC_PORTS"
+# whole counter: runt bench
+synth_top gurtick_counter "$FRONT_RTL $BACK_RTL rtl/gurtick_counter.sv" "PASS CLR COUNT PASSED"
+# counter front: macro runs, on transistors
+synth_top gurtick_count_front "$FRONT_RTL" "PASS CLR BIT0 PASSED"
+# ctrl with counter bits 1 to 9: macro runs, co-simulated (or on transistors)
+synth_top gurtick_ctrl "$BACK_RTL rtl/gurtick_ctrl.sv" "$CTRL_PORTS"
 
-# The co-simulated ctrl: a wrapper with one input and one output vector around the gate-level ctrl,
-# its subcircuit, and the compiled simulation. -s names the wrapper as the only root module, as
-# ngspice's Icarus bridge takes the first root's ports.
+# ---- co-simulated ctrl ---------------------------------------------------------------------------
+# One input and one output vector around the gate-level ctrl. -s names the wrapper as the only
+# root module: ngspice's Icarus bridge takes the first root's ports.
 python3 tools/synth/cosim_wrap.py "$OUT/gurtick_ctrl.json" gurtick_ctrl --ports "$CTRL_PORTS" \
   --liberty "$LIB" --kit-spice "$KIT_SPICE" --vvp '$ROOT/build/logic/gurtick_ctrl.vvp' \
   --verilog "$OUT/gurtick_ctrl_cosim.v" --spice "$OUT/gurtick_ctrl_cosim.spice"

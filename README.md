@@ -36,7 +36,7 @@ the specification are not met yet. signoff/pending lists each one with its figur
 Macro runs simulate every analog block on transistors (schematics with the kit's cparasitic wire
 estimates; no layout yet), the ripple counter on the kit's cell transistors, and the ctrl as its
 synthesised gate-level netlist co-simulated in Icarus through ngspice's d_cosim, behind kit buffer
-cells (docs/design-notes.md says why).
+cells (doc/design-notes.md says why).
 
 ## Results
 

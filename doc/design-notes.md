@@ -125,6 +125,38 @@ See the section "a over supply" below: measured with the lsb bench at typical.
 23. **Noise estimate: bias-line noise 11x too low.** A 1 kohm noiseless filter used to separate the
     local noise loaded VBN at AC. Fix: drive the filter from a unity VCVS.
 
+24. **The ring's shrink depended on pulse width (review finding R11).** Cause, found on an open chain
+    of the new stage with ideal bias (build/dev chain decks, typical, 2 ps largest step, 2026-12-22):
+    when the bypass device that finishes the starved node turns off, its gate kick lifts the
+    starver's drain node sp 20 mV above the rail, and only the idle starver drains it, with a 0.3 ns
+    time constant. The next edge then starts from a state that depends on the time since the last
+    one: a pair of stages shrank a 1 ns pulse by 10.7 ps, a 1.5 ns pulse by 1.8 ps and a 3 ns pulse
+    by nothing. Fix: a dummy device on sp and sn, driven from the stage output in antiphase, sized
+    0.24x the bypass (0.5x over-cancels to +8 ps, 0.22x leaves -1.7 ps); the pair's error is then
+    within 0.2 ps from 0.9 to 3 ns. The old completion pair in series with IN (items 7 and 20) is gone.
+25. **Starvers nearer the output were slower, not faster.** With the switches at the rails and the
+    starvers next to s, the starvers' own channel (W L Cox, 20 fF at 2.25 x 1 um) hung on s whenever
+    it sat at the starver's rail: a stage took 0.6 to 1.2 ns whatever the width, so the delay only
+    scaled with L squared. Fix: starvers at the rails, switches next to s.
+26. **Two starved inverters a stage lost narrow pulses.** A stage of two starved inverters without
+    restoring gates had edges of 0.5 ns and 0.05 ns (the PMOS starver's drain dumped its charge on
+    the node): a 1 ns pulse came out of the first stage 0.58 ns wide and died in the second. Fix:
+    one starved node a stage, restored by two inverters, with the bypass of item 24.
+27. **Bias lines kicked by the starvers shared between the two edges of a pulse.** With the dac's
+    lines (384 and 600 fF) the ring's shrink per pass swung between 25 and 135 ps with a period of
+    about 13 passes (build/dev ring runs with the dac, code 16, 5.6 ns pulse); with ideal bias it held
+    84 ps within 1 ps from 5.6 to 1.3 ns. Cause: each starver's change between triode and saturation
+    moves about 0.4 fC on its gate line, 4 to 8 mV of ripple, and an edge in flight sees the kicks of
+    the pulse's other edge, whose phase moves with the width. Eight times the line capacitance cut
+    the swing to +-13 ps. Fix: every stage takes VBN and VBP through its own 50 kohm and a 2 x 2 um
+    MOS capacitor (2.5 ns), so another stage's kick is filtered within an edge; the shrink per pass
+    then held 82 to 86.5 ps from 5.5 to 1.5 ns (build/dev, dac with 3 pF lines, 7.4 ns loop).
+    The remaining 5 % slope with width is open (see signoff/pending).
+28. **A dev deck stopped with "timestep too small" at every breakpoint.** A deck tied the dac's
+    code and power-down inputs straight to one ideal 0 V source; the transmission gates of the code
+    selector then put ideal sources across a channel, and ngspice failed at the first breakpoint
+    after the operating point. Fix: every bench source through 50 ohm, as the sign-off benches do.
+
 ## a over supply
 
 Recorded in README.md's results table from the lsb bench at typical (1.08 and 1.32 V, -40 and
