@@ -8,8 +8,8 @@ the pulse vanishes. T = n a + Toffset, with a and Toffset from a two-point corre
 2 ns pulses (`gurtick/convert.py`). Devices are sg13_lv at 1.2 V (1.08 to 1.32 V, -40 to 105 C).
 The system clock CLK has a period of 3.5 to 4.7 ns.
 
-This is a first cut: every block exists on transistors and the macro converts, but most rows of
-the specification are not met yet. signoff/pending lists each one with its figure and reason.
+This is a first cut: every block exists on transistors, but most rows of the specification are not
+met yet. signoff/pending lists each one with its figure and reason.
 
 ## Block diagram
 
@@ -25,18 +25,18 @@ the specification are not met yet. signoff/pending lists each one with its figur
 | block | file | what it is |
 |---|---|---|
 | former | cells/former.spice | latch-based pulse former: INJ = interval + T0 (0.61 to 0.74 ns), dead zone 0.2 to 0.25 ns, arms only once HIT was low, EDGE marks the CLK edge that ended the interval |
-| ring | cells/ring.spice | merge OR(INJ, FB) and 12 identical inverting stages: a current-starved inverter, a completion pair and two restoring inverters; CLR clamps each node to its resting level |
+| ring | cells/ring.spice | merge OR(INJ, FB) and 12 inverting stages: a current-starved node finished by a bypass of the active starver, kick dummies, a local RC on the bias, two restoring inverters; CLR clamps each starved node to its resting level |
 | shrink | cells/shrink.spice | non-inverting; its leading edge is starved by the code-set VBS leg |
 | dac | cells/dac.spice | mirrors IREF into VBN, VBP and the 5-bit binary-weighted VBS leg (separate unit instances and dummies); code latches on always-on VDDA, trial/latched code selector |
-| passbuf | cells/passbuf.spice | Schmitt trigger and minimum-width latch; PASS low in power-down |
+| passbuf | cells/passbuf.spice | Schmitt trigger, minimum-width latch reset from its own delayed output, PASS low in power-down; pass watchdog (DONE_RAW about 1.5 loop delays after the last pass) |
 | pdsw | cells/pdsw.spice | PMOS headers, each gate driven from its own rail; level shifter; RST_N |
-| counter, ctrl | rtl/*.sv | ripple counter of toggle flops; ctrl with wake count, done detection on COUNT[2], ERR, OVF and early end at 320 |
+| counter, ctrl | rtl/*.sv | ripple counter of toggle flops (bit 0 and PASSED on kit-cell transistors in macro runs, bits 1 to 9 inside the ctrl); ctrl with wake count, done on DONE_RAW, ERR, OVF, early end at 320, its clock stopped while the ring runs, COUNT registered at DONE |
 | gurtick | cells/gurtick.spice | the macro; pins VDDA VDDD VSS IREF EN HIT CLK START DONE COUNT[9:0] OVF ERR TRIM CODE_IN[4:0] CODE_WR CODE[4:0] TRIM_OK TRIM_ERR EDGE |
 
 Macro runs simulate every analog block on transistors (schematics with the kit's cparasitic wire
-estimates; no layout yet), the ripple counter on the kit's cell transistors, and the ctrl as its
-synthesised gate-level netlist co-simulated in Icarus through ngspice's d_cosim, behind kit buffer
-cells (doc/design-notes.md says why).
+estimates; no layout yet), bit 0 of the counter on the kit's cell transistors, and the ctrl with
+counter bits 1 to 9 as its synthesised gate-level netlist co-simulated in Icarus through ngspice's
+d_cosim (doc/design-notes.md says why).
 
 ## Results
 
@@ -44,19 +44,21 @@ Figures from the schematic (no layout is drawn yet); each names the run that mad
 list of what is met and what is not is the verdict of `signoff run signoff/gurtick.toml` and
 signoff/pending.
 
-| figure | value | limit | run (2026-12-21) | from |
+| figure | value | limit | run | from |
 |---|---|---|---|---|
-| LSB a, function, error, wake, energy rows | not measured: no trim code is recorded yet | see the specification | the macro benches stop at their start (signoff/pending) | - |
-| former T0 (INJ width minus interval) | 0.638 to 0.640 ns typical, 0.61 to 0.74 ns over the corners | project row 0.5 to 0.8 ns | `signoff sim signoff/gurtick.toml former --corner typical,slow,fast` | schematic |
-| former dead zone | 0.20 to 0.25 ns at every corner, no runt in the sweep | project rows 0.12 to 0.28 ns, 0 runts | `signoff sim signoff/gurtick.toml deadzone --corner typical,slow,fast` | schematic |
-| runt into the counter (R3) | count moves by 0 or 1 in every case | 0 bad copies | `signoff sim signoff/gurtick.toml runt --corner slow,fast` | schematic and kit-cell transistors |
-| power-down current, fast 105 C | 2.71 uA with VDDA at 1.32 V, 1.72 uA at 1.08 V (unmet); about 0.01 uA at typical | 2 uA | `signoff sim signoff/gurtick.toml pd --corner typical,slow,fast` | schematic and kit-cell transistors |
-| logic bench and reset test | 0 failures, 0 unknown outputs | 0 | `python3 benches/logic/run.py` | RTL and synthesised netlist in Icarus |
-| logic flow | 0 route violations; setup slack 0.32 / 1.50 ns, hold slack 0.22 / 0.065 ns (slow / fast, 5 % derate, 3.5 ns CLK) | 0, >= 0 | `python3 benches/flow/run.py` | routed layout of the logic |
-| ctrl energy | 1.67 pJ a running CLK cycle, 0.015 pJ gated | (400 pJ a conversion for all) | `benches/ctrl_energy.sp` at typical | kit-cell transistors |
-| rms noise at 5 ns | 13.5 LSB (estimate from .noise) | 2 LSB (model row) | `make noise` | schematic, .noise estimate |
-| loop delay | about 7.3 ns typical | >= 5.5 ns | development deck of the macro (build/dev, not a sign-off bench) | schematic |
-
+| LSB a, function, error, wake, energy rows | not measured: no trim code is recorded for this circuit | see the specification | the macro benches stop at their start (signoff/pending) | - |
+| ring shrink per pass against width | 82 to 86.5 ps a pass from 5.5 to 1.5 ns at code 16 (before the final sizing); a stage pair within 0.2 ps from 0.9 to 3 ns with ideal bias | +-2 % of a (project row, next issue) | development decks in build/dev, typical, 2026-12-22 (doc/design-notes.md items 24 to 27) | schematic |
+| pass buffer and watchdog | narrowest PASS 0.65 / 0.91 / 0.57 ns; last pass to DONE_RAW 10.8 / 13.0 / 8.8 ns (typical / slow / fast) | project rows | `signoff sim signoff/gurtick.toml passbuf --corner typical,slow,fast` (2026-12-22) | schematic |
+| former T0 (INJ width minus interval) | 0.638 to 0.640 ns typical, 0.61 to 0.74 ns over the corners | project row 0.5 to 0.8 ns | `signoff sim signoff/gurtick.toml former --corner typical,slow,fast` (2026-12-21) | schematic |
+| former dead zone | 0.20 to 0.25 ns at every corner, no runt in the sweep | project rows 0.12 to 0.28 ns, 0 runts | `signoff sim signoff/gurtick.toml deadzone --corner typical,slow,fast` (2026-12-21) | schematic |
+| runt into the counter (R3) | count moves by 0 or 1 in every case | 0 bad copies | `signoff sim signoff/gurtick.toml runt --corner fast` (2026-12-22) | schematic and kit-cell transistors |
+| power-down current, fast 105 C | 2.71 uA with VDDA at 1.32 V, 1.72 uA at 1.08 V (unmet); about 0.01 uA at typical | 2 uA | `signoff sim signoff/gurtick.toml pd --corner typical,slow,fast` (2026-12-21, before this round's ring and pass buffer) | schematic and kit-cell transistors |
+| logic bench and reset test | 0 failures, 0 unknown outputs, 7 gated clock edges a conversion | 0, 0, at most 8 | `python3 benches/logic/run.py` (2026-12-22) | RTL and synthesised netlist in Icarus |
+| logic flow | 0 route violations; setup slack 0.263 / 1.489 ns, hold slack 0.285 / 0.091 ns (slow / fast, 5 % derate, 3.5 ns CLK) | 0, >= 0 | `python3 benches/flow/run.py` (2026-12-22) | routed layout of the logic |
+| ctrl energy in a 21-pass conversion | 10.3 pJ | (20 pJ budget of the ctrl) | the development deck that became `benches/ctrl_energy.sp`, typical (2026-12-22) | kit-cell transistors |
+| rms noise at 5 ns | 13.5 LSB (estimate from .noise, first-cut ring) | 2 LSB (model row) | `make noise` (2026-12-21) | schematic, .noise estimate |
+| a over supply at code 16 | 16.0 / 17.6 / 19.0 ps at 1.08 / 1.2 / 1.32 V | 20 to 30 ps at the trimmed code | development decks (build/dev, typical, 2026-12-22; doc/design-notes.md, a over supply) | schematic |
+| loop delay | 6.9 ns with ideal bias; about 8.2 ns in the whole macro before the final sizing | >= 5.5 ns | development decks (build/dev, typical, 2026-12-22; not a sign-off bench) | schematic |
 
 ## Commands
 

@@ -157,7 +157,57 @@ See the section "a over supply" below: measured with the lsb bench at typical.
     selector then put ideal sources across a channel, and ngspice failed at the first breakpoint
     after the operating point. Fix: every bench source through 50 ohm, as the sign-off benches do.
 
+29. **One clamp device a stage broke the pair cancellation.** With a PMOS clamp on the odd stages'
+    starved node and an NMOS clamp on the even ones, odd and even stages differed and every pair lost
+    8 to 12 ps: 48 ps over the twelve stages (build/dev first-pass widths, ideal bias, typical). Fix:
+    each stage carries both clamp devices, the unused one held off; the twelve stages then lose 6 ps.
+30. **The shrink element's loss stopped following the code.** With the starver made wider for a
+    smaller loss, its 0.5 um switch limited the pull-down: 10, 9 and 8 ps at VBS 0.46, 0.50 and
+    0.54 V, too little range for a trim. Fix: a 1 um switch and a 4 um starver, 26, 16 and 9 ps
+    (build/dev sweep of the element alone, typical, 2026-12-22).
+31. **Loop delay against the watchdog.** The twin clamps of item 29 slowed the loop to 9.2 ns, below
+    the 1.25x margin of the pass watchdog (10.6 ns at typical), which would end a conversion between
+    two passes. Fix: starvers 1.3x wider, loop 6.9 ns with ideal bias.
+32. **Co-simulation time reversals.** With a largest time step of 200 ps, a macro run printed "time
+    reversal" in the Icarus shim at the CLK edge that ends the wake and then stopped with "timestep
+    too small" 31 ns after the hit (build/dev smoke run, typical). At 50 ps the same run went on to
+    its end. A reversal is now accepted by the macro benches only when the run shows every output it
+    depends on: RST released before the hit, the code read back from the dac, DONE and the COUNT
+    register after it.
+33. **Pass buffer (from its block bench, benches/passbuf.sp).** A 6-transistor Schmitt trigger switched
+    up at 74 % of the supply at slow, and 0.2 to 0.3 ns pulses gave no PASS: hysteresis now on the
+    PMOS side only. The first watchdog one-shot pulled the precharge gate only to 0.6 V, so the
+    timeout depended on what restarted it (6.8, 11 or 14 ns): the PASS one-shot now ends at the
+    latch's buffered delayed copy and FIRED's lasts 0.8 ns. A threshold detector at L 0.13 um gave a
+    timeout 1.34x typical at slow and 0.74x at fast: the ramp devices are L 1 um like the VBN diode and
+    the detector L 0.18 um (1.20x and 0.81x). Two series ramp devices spread the timeout 7 % over
+    mismatch; four give 2 %.
+34. **Done taken from DONE_RAW's level or edge alone (logic).** A watchdog that expired while armed
+    is high when a late hit comes; read as a level it ended the conversion at once, and as an edge it
+    missed an expiry that raced FIRED. Fix: a flop clocked by DONE_RAW and held clear while FIRED is
+    low, ANDed with DONE_RAW's level, then synchronised (logic bench cases "slow watchdog restart" and
+    "watchdog expiry at FIRED").
+35. **The ctrl's clock stopped while the ring runs (R14).** 7 gated edges a conversion in the logic
+    bench, against 360 before; 10.3 pJ for the ctrl in a 21-pass conversion on kit-cell transistors
+    at typical (the deck that became benches/ctrl_energy.sp, 2026-12-22).
+36. **Icarus refused a vector driven by an assign and by always_ff.** Bit 0 of the split counter came
+    from an assign and bits 1 to 9 from flops; the toggle clocks of bits 1 to 9 now come from a
+    separate wire.
+
 ## a over supply
 
-Recorded in README.md's results table from the lsb bench at typical (1.08 and 1.32 V, -40 and
-105 C), when it has run; see signoff/pending for its state.
+Ring, shrink element, dac and pass buffer of this round at typical, code 16 on the trial inputs,
+a 3 ns pulse injected through 50 ohm, the whole deck at the supply named (build/dev vdd decks,
+2026-12-22, 5 ps largest step). The shrink per pass settles over the first ten passes after the
+injection (20, 12, 12, 13, 14, 15 ... ps at 1.2 V) as the bias lines recover from the hit; it is the
+same for every interval, so the two-point correction takes it as offset. Settled figures:
+
+| VDDA | a at code 16 | against 1.2 V |
+|---|---|---|
+| 1.08 V | 16.0 ps | -9 % |
+| 1.20 V | 17.6 ps | 0 |
+| 1.32 V | 19.0 ps | +8 % |
+
+The drift spends the whole +-9 % budget, as the plan foresaw for currents that do not track VDDA.
+The noise against energy of this round's stage has not been estimated yet (tools/ring_noise.py
+still models the first cut's stage); the table at the top is the first cut's.
