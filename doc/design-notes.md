@@ -194,6 +194,18 @@ See the section "a over supply" below: measured with the lsb bench at typical.
     from an assign and bits 1 to 9 from flops; the toggle clocks of bits 1 to 9 now come from a
     separate wire.
 
+37. **In the whole macro the pulse stops shrinking near 1.5 ns (open).** A 1 ns conversion at code 8
+    (build/dev smoke run of benches/macro.py's deck, typical, 2026-12-22, 700 ns): the PASS pulse
+    went 1.61, 1.54, 1.51, 1.49 ns and then held 1.49 to 1.52 ns for 70 passes at a 6.84 ns loop;
+    the pulse never dies, the watchdog never fires, and only the count of 320 would end the
+    conversion (with OVF). The ring, shrink element, dac and pass buffer alone lost 17.6 ps a pass
+    at code 16 from 3 ns down to 2.5 ns (the supply runs below), so the stall lies below about
+    2 ns or comes from what the macro adds (the header on VDDA_SW, the former's INJ driver, the
+    written code instead of the trial code). The trim at typical was started on this circuit and
+    stopped after 40 minutes of its first round for this reason; trim/codes.csv holds no code.
+    Next: the shrink-curve bench of the next issue, pass by pass from 0.5 ns to 5.6 ns, in the
+    macro's own surroundings.
+
 ## a over supply
 
 Ring, shrink element, dac and pass buffer of this round at typical, code 16 on the trial inputs,
