@@ -344,8 +344,9 @@ def bench_wake(corner: Corner) -> None:
 def ctrl_energy_per_conversion(corner: Corner) -> float:
     """The ctrl's energy in one conversion, from benches/ctrl_energy.sp: the ctrl on kit-cell
     transistors driven through a conversion's own activity (wake, FIRED, passes, DONE_RAW). The
-    macro runs co-simulate the ctrl, which draws no supply current there. The deck is run again
-    here: benches share no results."""
+    macro runs co-simulate the ctrl, which draws no supply current there. The deck drives 21
+    passes, where a 5 ns conversion has about 190, so the passes' share is not scaled; the deck is
+    run again here, as benches share no results."""
     folder = corner.folder / "ctrl_energy"
     folder.mkdir(parents=True, exist_ok=True)
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"

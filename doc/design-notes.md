@@ -198,10 +198,11 @@ See the section "a over supply" below: measured with the lsb bench at typical.
     (build/dev smoke run of benches/macro.py's deck, typical, 2026-12-22, 700 ns): the PASS pulse
     went 1.61, 1.54, 1.51, 1.49 ns and then held 1.49 to 1.52 ns for 70 passes at a 6.84 ns loop;
     the pulse never dies, the watchdog never fires, and only the count of 320 would end the
-    conversion (with OVF). The ring, shrink element, dac and pass buffer alone lost 17.6 ps a pass
-    at code 16 from 3 ns down to 2.5 ns (the supply runs below), so the stall lies below about
-    2 ns or comes from what the macro adds (the header on VDDA_SW, the former's INJ driver, the
-    written code instead of the trial code). The trim at typical was started on this circuit and
+    conversion (with OVF). The same blocks without the rest of the macro (ring, shrink element, dac
+    and pass buffer, code 8 on the trial inputs, a 1.64 ns pulse injected through 50 ohm; build/dev
+    stall deck, typical, 2026-12-22) lost 26 to 31 ps a pass all the way down to 0.74 ns and the
+    pulse died there. So the stall comes from what the macro adds: the header on VDDA_SW, the
+    former's INJ driver, the ctrl's CLR, or the code written through LOAD instead of the trial code. The trim at typical was started on this circuit and
     stopped after 40 minutes of its first round for this reason; trim/codes.csv holds no code.
     Next: the shrink-curve bench of the next issue, pass by pass from 0.5 ns to 5.6 ns, in the
     macro's own surroundings.
