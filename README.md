@@ -52,7 +52,7 @@ signoff/pending.
 | former T0 (INJ width minus interval) | 0.638 to 0.640 ns typical, 0.61 to 0.74 ns over the corners | project row 0.5 to 0.8 ns | `signoff sim signoff/gurtick.toml former --corner typical,slow,fast` (2026-12-21) | schematic |
 | former dead zone | 0.20 to 0.25 ns at every corner, no runt in the sweep | project rows 0.12 to 0.28 ns, 0 runts | `signoff sim signoff/gurtick.toml deadzone --corner typical,slow,fast` (2026-12-21) | schematic |
 | runt into the counter (R3) | count moves by 0 or 1 in every case | 0 bad copies | `signoff sim signoff/gurtick.toml runt --corner fast` (2026-12-22) | schematic and kit-cell transistors |
-| power-down current, fast 105 C | 2.71 uA with VDDA at 1.32 V, 1.72 uA at 1.08 V (unmet); about 0.01 uA at typical | 2 uA | `signoff sim signoff/gurtick.toml pd --corner typical,slow,fast` (2026-12-21, before this round's ring and pass buffer) | schematic and kit-cell transistors |
+| power-down current | fast 105 C: 0.46 / 0.52 uA with VDDA at 1.08 / 1.32 V; typical with VDDA at 1.32 V: 107.5 uA and slow with 1.08 V: 24.6 uA (unmet, latched code sneak path); slow with 1.32 V does not simulate | 2 uA | CI run on a clean clone, commit 84217fc (2026-12-22) | schematic and kit-cell transistors |
 | logic bench and reset test | 0 failures, 0 unknown outputs, 7 gated clock edges a conversion | 0, 0, at most 8 | `python3 benches/logic/run.py` (2026-12-22) | RTL and synthesised netlist in Icarus |
 | logic flow | 0 route violations; setup slack 0.263 / 1.489 ns, hold slack 0.285 / 0.091 ns (slow / fast, 5 % derate, 3.5 ns CLK) | 0, >= 0 | `python3 benches/flow/run.py` (2026-12-22) | routed layout of the logic |
 | ctrl energy in a 21-pass conversion | 10.3 pJ | (20 pJ budget of the ctrl) | the development deck that became `benches/ctrl_energy.sp`, typical (2026-12-22) | kit-cell transistors |

@@ -202,10 +202,25 @@ See the section "a over supply" below: measured with the lsb bench at typical.
     and pass buffer, code 8 on the trial inputs, a 1.64 ns pulse injected through 50 ohm; build/dev
     stall deck, typical, 2026-12-22) lost 26 to 31 ps a pass all the way down to 0.74 ns and the
     pulse died there. So the stall comes from what the macro adds: the header on VDDA_SW, the
-    former's INJ driver, the ctrl's CLR, or the code written through LOAD instead of the trial code. The trim at typical was started on this circuit and
+    former's INJ driver, the ctrl's CLR, or the code written through LOAD instead of the trial code.
+    Checked since: the code reads back 8 on CODE and VBS sits at 0.472 V in the macro, so the LOAD
+    path is right; an 8.4 pF MIM on VDDA_SW cut the rail's ripple during the run from 17 mV
+    (1.182 to 1.199 V) to 5 mV and the pulse still held 1.49 to 1.53 ns for 57 passes (build/dev
+    smoke runs d8 and e8, typical, 2026-12-22), so the supply is not the cause. Left to look at: the
+    pass watchdog's one-shot, whose precharge kicks VBN at a fixed delay after each pass's leading
+    edge, the CLK edges that still reach the former, and the counter flop on PASS. The trim at typical was started on this circuit and
     stopped after 40 minutes of its first round for this reason; trim/codes.csv holds no code.
     Next: the shrink-curve bench of the next issue, pass by pass from 0.5 ns to 5.6 ns, in the
     macro's own surroundings.
+
+38. **Power-down current from the latched code (review finding R17, open).** The pd bench keeps EN
+    low from power-up, so the dac's latches on VDDA settle in an arbitrary state, and a latched bit
+    drives the selector on the unpowered VDDA_SW: 107.5 uA at typical with VDDA at 1.32 V and 24.6 uA
+    at slow with 1.08 V, while fast now reads 0.46 to 0.52 uA (CI run of commit 84217fc, clean clone,
+    2026-12-22). The isolation gate held by PD on VDDA is the next issue's.
+39. **The runt bench timed out at slow.** Seven copies of the new pass buffer (86 devices) and the
+    whole counter did not finish in 30 minutes at slow in CI, where it shares the cores (the same
+    deck took 12 minutes at fast). The bench now has 60 minutes.
 
 ## a over supply
 
