@@ -206,9 +206,14 @@ See the section "a over supply" below: measured with the lsb bench at typical.
     Checked since: the code reads back 8 on CODE and VBS sits at 0.472 V in the macro, so the LOAD
     path is right; an 8.4 pF MIM on VDDA_SW cut the rail's ripple during the run from 17 mV
     (1.182 to 1.199 V) to 5 mV and the pulse still held 1.49 to 1.53 ns for 57 passes (build/dev
-    smoke runs d8 and e8, typical, 2026-12-22), so the supply is not the cause. Left to look at: the
-    pass watchdog's one-shot, whose precharge kicks VBN at a fixed delay after each pass's leading
-    edge, the CLK edges that still reach the former, and the counter flop on PASS. The trim at typical was started on this circuit and
+    smoke runs d8 and e8, typical, 2026-12-22), so the supply is not the cause. Feeding the pass
+    watchdog from its own VBN diode, so that its precharge could not kick the ring's VBN, left the
+    stall as it was (1.49 to 1.52 ns for 46 passes, run f8), so the watchdog is not the cause
+    either. The block deck with the macro's wire loads on the ring tap (3 fF) and on INJ (2 fF)
+    still lost 25 ps a pass and the pulse died at 0.73 ns (stall3f deck), so they are not the cause.
+    Left to look at: the former's own INJ driver in place of the bench source, the CLK edges that
+    still reach the former, the header on VDDA_SW and the counter flop on PASS; a net shrink near
+    zero at code 8 in the macro would make any small width dependence a stable width. The trim at typical was started on this circuit and
     stopped after 40 minutes of its first round for this reason; trim/codes.csv holds no code.
     Next: the shrink-curve bench of the next issue, pass by pass from 0.5 ns to 5.6 ns, in the
     macro's own surroundings.
