@@ -211,9 +211,12 @@ See the section "a over supply" below: measured with the lsb bench at typical.
     stall as it was (1.49 to 1.52 ns for 46 passes, run f8), so the watchdog is not the cause
     either. The block deck with the macro's wire loads on the ring tap (3 fF) and on INJ (2 fF)
     still lost 25 ps a pass and the pulse died at 0.73 ns (stall3f deck), so they are not the cause.
-    Left to look at: the former's own INJ driver in place of the bench source, the CLK edges that
-    still reach the former, the header on VDDA_SW and the counter flop on PASS; a net shrink near
-    zero at code 8 in the macro would make any small width dependence a stable width. The trim at typical was started on this circuit and
+    With CLK stopped 12 ns after the hit the stall stayed (PASS 1.497 to 1.505 ns for 40 passes,
+    run g8), so the CLK edges reaching the former are not the cause. Left to look at: the former's
+    own INJ driver in place of the bench source, the header on VDDA_SW, the levels of the ctrl's
+    CLR and RST through the co-simulation's bridges, and the bench's PMOS reference in place of an
+    ideal 10 uA; a net shrink near zero at code 8 in the macro would make any small width
+    dependence a stable width. The trim at typical was started on this circuit and
     stopped after 40 minutes of its first round for this reason; trim/codes.csv holds no code.
     Next: the shrink-curve bench of the next issue, pass by pass from 0.5 ns to 5.6 ns, in the
     macro's own surroundings.
