@@ -228,7 +228,10 @@ See the section "a over supply" below: measured with the lsb bench at typical.
     2026-12-22). The isolation gate held by PD on VDDA is the next issue's.
 39. **The runt bench timed out at slow.** Seven copies of the new pass buffer (86 devices) and the
     whole counter did not finish in 30 minutes at slow in CI, where it shares the cores (the same
-    deck took 12 minutes at fast). The bench now has 60 minutes.
+    deck took 13 minutes at fast). A second clean-clone run on a quiet machine had not finished it
+    after 52 minutes, against CI's two hours in all, so the bench keeps a short limit and its two
+    rows stand in signoff/pending until the pass buffer is cheaper to simulate or the deck is split
+    by copy.
 
 ## a over supply
 
