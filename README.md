@@ -55,7 +55,7 @@ signoff/pending.
 | power-down current | fast 105 C: 0.46 / 0.52 uA with VDDA at 1.08 / 1.32 V; typical with VDDA at 1.32 V: 107.5 uA and slow with 1.08 V: 24.6 uA (unmet, latched code sneak path); slow with 1.32 V does not simulate | 2 uA | CI run on a clean clone, commit 84217fc (2026-12-22) | schematic and kit-cell transistors |
 | logic bench and reset test | 0 failures, 0 unknown outputs, 7 gated clock edges a conversion | 0, 0, at most 8 | `python3 benches/logic/run.py` (2026-12-22) | RTL and synthesised netlist in Icarus |
 | logic flow | 0 route violations; setup slack 0.263 / 1.489 ns, hold slack 0.285 / 0.091 ns (slow / fast, 5 % derate, 3.5 ns CLK) | 0, >= 0 | `python3 benches/flow/run.py` (2026-12-22) | routed layout of the logic |
-| ctrl energy in a 21-pass conversion | 10.3 pJ | (20 pJ budget of the ctrl) | the development deck that became `benches/ctrl_energy.sp`, typical (2026-12-22) | kit-cell transistors |
+| ctrl energy in a 21-pass conversion | 10.35 pJ | (20 pJ budget of the ctrl) | `benches/ctrl_energy.sp` through `macro.ctrl_energy_per_conversion`, typical (2026-12-22) | kit-cell transistors |
 | rms noise at 5 ns | 13.5 LSB (estimate from .noise, first-cut ring) | 2 LSB (model row) | `make noise` (2026-12-21) | schematic, .noise estimate |
 | a over supply at code 16 | 16.0 / 17.6 / 19.0 ps at 1.08 / 1.2 / 1.32 V | 20 to 30 ps at the trimmed code | development decks (build/dev, typical, 2026-12-22; doc/design-notes.md, a over supply) | schematic |
 | loop delay | 6.9 ns (ring with ideal bias); 6.84 ns in the whole macro at code 8 | >= 5.5 ns | development decks (build/dev, typical, 2026-12-22; not a sign-off bench) | schematic |
