@@ -14,9 +14,12 @@ Figures are printed as `name = value`; any failed run, missing event or unreadab
 """
 from __future__ import annotations
 
+import hashlib
 import os
+import shutil
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -94,6 +97,29 @@ def clock(vddd: float) -> str:
             "RCLK clk_s clk 50\n")
 
 
+# ---- runs in progress ------------------------------------------------------------------------
+RUNS_LOCK = threading.Lock()
+RUNNING: dict[str, subprocess.Popen] = {}
+STOPPED: set[str] = set()      # name prefixes of runs no longer needed
+
+
+class RunStopped(BenchError):
+    pass
+
+
+def stopped(name: str) -> bool:
+    return any(name.startswith(prefix) for prefix in STOPPED)
+
+
+def stop_runs(prefix: str) -> None:
+    """End the runs whose names start with prefix, begun or not yet begun."""
+    with RUNS_LOCK:
+        STOPPED.add(prefix)
+        for name, process in RUNNING.items():
+            if name.startswith(prefix):
+                process.kill()
+
+
 @dataclass
 class Run:
     """One ngspice run of the macro."""
@@ -108,7 +134,8 @@ class Run:
     ctrl: str = "cosim"         # or "cells": the ctrl on kit-cell transistors
     extra_save: list[str] = field(default_factory=list)
     measures: str = ""
-    tstep: str = "50p"          # print step and largest time step: at 200p the co-simulation met time reversals and stopped
+    tstep: str = "50p"          # print step: at 200p the co-simulation met time reversals and stopped
+    tmax: str = "10p"           # largest time step: at 20p and above the ring's shrink per pass is wrong (design-notes item 37)
 
     def deck(self) -> str:
         c = self.corner
@@ -118,7 +145,7 @@ class Run:
         (folder / "ctrl.spice").write_text(ctrl_text)
         kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
         lines = [f"* gurtick macro run {self.name} at {c.name}",
-                 f".include {c.header}", f".temp {c.temp:g}", f".param vdd={c.vdd:g} vddd={c.vddd:g}", f".include {c.netlist}",
+                 f".include {c.header}", ".option klu", f".temp {c.temp:g}", f".param vdd={c.vdd:g} vddd={c.vddd:g}", f".include {c.netlist}",
                  f".include {ROOT / 'cells/gurtick.spice'}", f".include {ROOT / 'build/logic/gurtick_count_front.spice'}",
                  ".include ctrl.spice", f".include {kit}",
                  f"VA vdda 0 {c.vdd:g}", f"VD vddd 0 {c.vddd:g}",
@@ -161,15 +188,24 @@ class Run:
         control = [".control", "set num_threads=1", "save " + " ".join(save)]
         if self.stop_on_done:
             control.append(f"stop when v(done) > {vh / 2:g}")
-        control += [f"tran {self.tstep} {self.stop:.6e}", f"wrdata waves.txt {' '.join(save)}", "quit", ".endc", ".end"]
+        control += [f"tran {self.tstep} {self.stop:.6e} 0 {self.tmax}", f"wrdata waves.txt {' '.join(save)}", "quit", ".endc", ".end"]
         return "\n".join(lines + control) + "\n"
 
     def run(self) -> waves.Waves:
         folder = self.corner.folder / self.name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "run.sp").write_text(self.deck())
-        with open(folder / "run.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=3600)
+        kept = RUN_STORE / run_key(folder)
+        if (kept / "waves.txt").is_file() and (kept / "run.log").is_file():
+            # the same deck on the same netlists, logic and models has run to its end before
+            for name in ("waves.txt", "run.log"):
+                (folder / name).unlink(missing_ok=True)
+                os.link(kept / name, folder / name)
+            returncode = 0
+        else:
+            returncode = self.simulate(folder)
+            if returncode == 0:
+                store_run(folder)
         text = (folder / "run.log").read_text(errors="replace")
         # A time reversal of the co-simulation is not a failure by itself: an output emitted inside
         # the abandoned step may be lost, so conversion() checks every output the run depends on
@@ -178,9 +214,67 @@ class Run:
         bad = [line for line in text.splitlines()
                if (line.lower().startswith(("error", "fatal")) and "time reversal" not in line.lower())
                or "timestep too small" in line.lower()]
-        if done.returncode != 0 or bad:
-            raise BenchError(f"ngspice failed in {folder}: {bad[:2] or 'exit ' + str(done.returncode)}")
+        if returncode != 0 or bad:
+            raise BenchError(f"ngspice failed in {folder}: {bad[:2] or 'exit ' + str(returncode)}")
         return waves.read(folder / "waves.txt", self.names)
+
+    def simulate(self, folder: Path) -> int:
+        # no wall-clock limit: the run's length is its stop time, and signoff bounds the bench
+        with open(folder / "run.log", "w") as log, RUNS_LOCK:
+            if stopped(self.name):
+                raise RunStopped(f"{self.name}: stopped before it began, no longer needed")
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            RUNNING[self.name] = process
+        returncode = process.wait()
+        with RUNS_LOCK:
+            RUNNING.pop(self.name, None)
+            if stopped(self.name):
+                raise RunStopped(f"{self.name}: stopped, no longer needed")
+        return returncode
+
+
+# ---- finished runs, kept by content ------------------------------------------------------------
+# A run is kept under the digest of its deck, of every file the deck includes and of the built
+# logic, so a bench or trim that is started again reuses what an earlier start finished.
+RUN_STORE = ROOT / "build/runs"
+
+
+def run_key(folder: Path) -> str:
+    deck = (folder / "run.sp").read_text()
+    hasher = hashlib.sha256(deck.encode())
+    for line in deck.splitlines():
+        if line.lower().startswith(".include"):
+            path = folder / line.split(None, 1)[1].strip()
+            hasher.update(path.read_bytes())
+    for path in sorted((ROOT / "build/logic").glob("*")):
+        if path.is_file():
+            hasher.update(path.name.encode() + path.read_bytes())
+    return hasher.hexdigest()
+
+
+def store_run(folder: Path) -> None:
+    kept = RUN_STORE / run_key(folder)
+    staging = kept.with_name(kept.name + ".part")
+    shutil.rmtree(staging, ignore_errors=True)
+    staging.mkdir(parents=True)
+    for name in ("run.sp", "run.log", "waves.txt"):
+        os.link(folder / name, staging / name)
+    shutil.rmtree(kept, ignore_errors=True)
+    staging.rename(kept)
+
+
+def register_at_done(w: waves.Waves, t_done: float, vh: float) -> tuple[int, int]:
+    """COUNT and the OVF, ERR flags (bit 0, bit 1) as DONE rises. The register is loaded with
+    DONE: read it 0.5 ns later, or, in a run stopped on DONE before then, at the run's end against
+    DONE's own level there, since COUNT, the flags and DONE leave the co-simulation together."""
+    t_read = t_done + 0.5e-9
+    full = vh
+    if t_read > w.time[-1]:
+        t_read = w.time[-1]
+        full = waves.value_at(w, "done", t_read)
+        if full <= vh / 2:
+            raise BenchError(f"the run ended at {t_read:g} s with DONE at {full:.2f} V, before it rose")
+    return waves.bits_at(w, COUNT_BITS, t_read, full), waves.bits_at(w, ["ovf", "err"], t_read, full)
 
 
 def conversion(corner: Corner, code: int, interval: float, name: str, energy: bool = False) -> dict:
@@ -201,11 +295,10 @@ def conversion(corner: Corner, code: int, interval: float, name: str, energy: bo
     if not dones:
         raise BenchError(f"{name}: no DONE after the HIT at {t_hit * 1e9:.1f} ns (run ended at {w.time[-1] * 1e9:.0f} ns)")
     t_done = dones[0]
-    # the COUNT register is loaded as DONE rises: read it a little later
-    count = waves.bits_at(w, COUNT_BITS, min(t_done + 0.5e-9, w.time[-1]), vh)
+    count, flags = register_at_done(w, t_done, vh)
     passes = waves.crossings(w, "pass", corner.vdd / 2, True, after=t_hit)
     passes = [t for t in passes if t < t_done]
-    if waves.value_at(w, "ovf", t_done) > vh / 2 or waves.value_at(w, "err", t_done) > vh / 2:
+    if flags:
         raise BenchError(f"{name}: OVF or ERR raised at DONE (count {count})")
     period = (passes[10] - passes[0]) / 10 if len(passes) > 10 else float("nan")
     result = {"count": count, "passes": len(passes), "t_hit": t_hit, "t_done": t_done, "loop": period,
@@ -323,7 +416,7 @@ def bench_wake(corner: Corner) -> None:
         dones = waves.crossings(w, "done", vh / 2, True, after=t_hit)
         if not dones:
             raise BenchError(f"wake_{label}: no DONE after the HIT at {t_hit * 1e9:.1f} ns")
-        codes[label] = waves.bits_at(w, COUNT_BITS, min(dones[0] + 0.5e-9, w.time[-1]), vh)
+        codes[label] = register_at_done(w, dones[0], vh)[0]
         if label == "early":
             arms = waves.crossings(w, "rst", vh / 2, False, after=t_on)
             if not arms or arms[0] > t_hit:
@@ -380,7 +473,7 @@ def bench_pd(corner: Corner) -> None:
     corner take over 30 minutes). Not simulated: the ctrl's own leakage from VDDD_SW, which would
     hold that rail lower and so draw a little more through the off VDDD header."""
     run = Run("pd", corner, 0, en_steps=[], stop=60e-9, stop_on_done=0,
-              extra_save=["i(VA)", "i(VD)", "i(VIREFM)"], tstep="100p")
+              extra_save=["i(VA)", "i(VD)", "i(VIREFM)"], tstep="100p", tmax="100p")
     w = run.run()
     t0, t1 = 40e-9, 60e-9
     i_a = -integrate(w, "i(va)", t0, t1) / (t1 - t0)

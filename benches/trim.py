@@ -55,8 +55,8 @@ def measure(corner: macro.Corner, code: int) -> tuple[float | None, int | None, 
 def search(corner: macro.Corner) -> dict:
     """The five-step binary search from the top bit. Two steps are taken per round: the trial of
     the first step and both trials the second step may need are converted at once, and the
-    second step then uses the one that the first step's outcome selects. The codes found are
-    those of the plain search; only the wall time is shorter."""
+    second step then uses the one that the first step's outcome selects; the other is stopped.
+    The codes found are those of the plain search; only the wall time is shorter."""
     code, seen, bits = 0, {}, [4, 3, 2, 1, 0]
 
     def taken(trial: int) -> bool:
@@ -67,14 +67,20 @@ def search(corner: macro.Corner) -> dict:
 
     while bits:
         first = code | 1 << bits[0]
-        trials = [first] + ([first | 1 << bits[1], code | 1 << bits[1]] if len(bits) > 1 else [])
+        # the second step's trial if the first step takes its bit, and if it does not
+        seconds = {True: first | 1 << bits[1], False: code | 1 << bits[1]} if len(bits) > 1 else {}
+        trials = [first, *seconds.values()]
         with ThreadPoolExecutor(len(trials)) as pool:
-            for trial, result in zip(trials, pool.map(lambda c: measure(corner, c), trials)):
-                seen[trial] = result
-        code = first if taken(first) else code
-        if len(bits) > 1:
-            second = code | 1 << bits[1]
-            code = second if taken(second) else code
+            futures = {trial: pool.submit(measure, corner, trial) for trial in trials}
+            seen[first] = futures[first].result()
+            first_taken = taken(first)
+            code = first if first_taken else code
+            if seconds:
+                # the trial that the first step's outcome rules out is stopped, not waited for
+                macro.stop_runs(f"code{seconds[not first_taken]}_")
+                second = seconds[first_taken]
+                seen[second] = futures[second].result()
+                code = second if taken(second) else code
         bits = bits[2:]
     # the final check converts the code found; a code already converted as a trial is the same run
     a, n, n_half = seen[code] if code in seen else measure(corner, code)

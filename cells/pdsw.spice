@@ -22,6 +22,7 @@ XLP2 ls lsb VDDA VDDA sg13_lv_pmos w=0.3u l=0.26u      $ level-shifter cross-cou
 XPAP PD ls VDDA VDDA sg13_lv_pmos w=2u l=0.13u        $ PD drives the VDDA header gate and the analog PD inputs
 XPAN PD ls VSS VSS sg13_lv_nmos w=1u l=0.13u           $ PD driver NMOS: half the PMOS width
 XHA VDDA_SW PD VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=10  $ VDDA header: analog peaks near 0.5 mA with about 20 mV drop
+XDCA VDDA_SW VSS cap_cmim w=52u l=52u                     $ 4 pF reservoir: the header's ripple made the shrink follow the pulse width
 * RST_N: slow chain on VDDD_SW from not PD (at VDDD level: hgd = EN)
 XR1P r1 hgd VDDD_SW VDDD_SW sg13_lv_pmos w=0.3u l=2u  $ long channel: each inverter adds about 1 ns after VDDD_SW rises
 XR1N r1 hgd VSS VSS sg13_lv_nmos w=0.15u l=2u          $ slow chain NMOS: long channel, half the PMOS width

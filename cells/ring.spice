@@ -17,10 +17,10 @@
 * PMOS 2.5 uA/um at VBP 0.65 V (gm/ID 10); s carries about 3.5 fF, so a starved edge takes 0.35 ns
 * and the loop about 6.9 ns with ideal bias.
 .subckt ring_stage IN OUT CLAMP_HIGH CLAMP_LOW VBN VBP VDDA_SW VSS
-XSP    sp   vbpl   VDDA_SW VDDA_SW sg13_lv_pmos w=2.5u  l=1u     $ starver: 6.2 uA, N and P edges equal
+XSP    sp   vbpl   VDDA_SW VDDA_SW sg13_lv_pmos w=2.5u  l=1u     $ starver: 4.5 uA mid-ramp, N and P edges equal (556, 561 ps)
 XIP    s    IN     sp      VDDA_SW sg13_lv_pmos w=1u    l=0.13u  $ switch: 2x the NMOS width
 XIN    s    IN     sn      VSS     sg13_lv_nmos w=0.5u  l=0.13u  $ switch: small gate on the previous OUT
-XSN    sn   vbnl   VSS     VSS     sg13_lv_nmos w=1.3u  l=1u     $ starver: 6.2 uA, 2.6x a VBN unit
+XSN    sn   vbnl   VSS     VSS     sg13_lv_nmos w=1.3u  l=1u     $ starver: 6.9 uA mid-ramp, 2.6x a VBN unit
 XCP    sp   t      VDDA_SW VDDA_SW sg13_lv_pmos w=1.24u l=0.13u  $ bypass: finishes s in 0.1 ns
 XCN    sn   t      VSS     VSS     sg13_lv_nmos w=0.62u l=0.13u  $ bypass: half the PMOS width
 XDP    sp   OUT    sp      VDDA_SW sg13_lv_pmos w=0.3u  l=0.13u  $ kick dummy: 0.24x XCP, nulls the 1 ns width error

@@ -61,3 +61,49 @@ def test_conversion_energy_window_outside_the_run_fails(tmp_path):
     corner = macro.Corner("typical", 1.2, 1.2, 27.0, Path("h"), Path("n"), tmp_path)
     with pytest.raises(macro.BenchError):
         macro.conversion_energy(corner, w, 0.0, 2e-8, 0.0)
+
+
+def test_stopping_a_trial_leaves_codes_with_the_same_digits(monkeypatch):
+    monkeypatch.setattr(macro, "STOPPED", set())
+    macro.stop_runs("code2_")
+    assert macro.stopped("code2_t4ns")
+    assert not macro.stopped("code24_t4ns")
+
+
+def register_waves(end, done, bits, ovf=0.0, rise=None):
+    """Waves ending at end: DONE at done volts, COUNT bits given high at the same level.
+    With rise, every output steps there and stays flat to the end."""
+    times = [0.0, end] if rise is None else [0.0, rise, rise + 10e-12, end]
+
+    def level(high):
+        return [0.0, high] if rise is None else [0.0, 0.0, high, high]
+
+    vectors = {"done": level(done), "ovf": level(ovf), "err": level(0.0)}
+    for i in range(10):
+        vectors[f"count{i}"] = level(done if bits >> i & 1 else 0.0)
+    return waves.Waves(times, vectors)
+
+
+def test_register_read_after_done():
+    # a run that went on past DONE: COUNT read 0.5 ns later at full swing
+    w = register_waves(10e-9, 1.2, 0b1001101001, rise=5e-9)
+    assert macro.register_at_done(w, 5e-9, 1.2) == (0b1001101001, 0)
+
+
+def test_register_read_in_a_run_stopped_on_done():
+    # stopped with DONE at 0.7 V of 1.2 V: the bits ramp with it and still read
+    w = register_waves(5e-9, 0.7, 309, ovf=0.7)
+    assert macro.register_at_done(w, 4.9e-9, 1.2) == (309, 1)
+
+
+def test_register_read_before_done_rose_fails():
+    w = register_waves(5e-9, 0.3, 5)
+    with pytest.raises(macro.BenchError):
+        macro.register_at_done(w, 4.9e-9, 1.2)
+
+
+def test_register_bit_between_levels_fails():
+    w = register_waves(5e-9, 0.7, 0)
+    w.vectors["count3"] = [0.0, 0.35]
+    with pytest.raises(waves.WaveError):
+        macro.register_at_done(w, 4.9e-9, 1.2)

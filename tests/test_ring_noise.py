@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# test_ring_noise.py: known answers of the ring noise estimate
+# ----------------------------------------------------------------------------------------------
 """Known answers of the ring noise estimate's arithmetic, and its refusals of garbled ngspice output."""
 
 import importlib.util
@@ -82,6 +85,68 @@ def test_slow_spectrum_accumulates_as_n_squared():
     assert got == pytest.approx(200 ** 2 * (500e-12) ** 2 * 1e-20 * (1e3 - 1), rel=0.02)
     mean = rn.window_mean_variance(freq, psd, 1.4e-6)
     assert mean == pytest.approx(1e-20 * (1e3 - 1), rel=0.02)
+
+
+def test_pass_sum_matches_the_direct_sum():
+    freq = np.array([1.0, 1e6, 1 / 7e-9, 2 / 7e-9, 3.3e7])  # two of them on the sum's peaks
+    direct = [np.exp(-2j * math.pi * f * np.arange(5) * 7e-9).sum() for f in freq]
+    assert np.allclose(rn._pass_sum(freq, 7e-9, 5), direct, atol=1e-9)
+
+
+def test_edge_offsets_alternate_the_ramp_kinds():
+    lead, trail = rn.edge_offsets(1e-9, 2e-9)
+    assert [k for _, k in lead[:4]] == ["n", "p", "n", "p"]
+    assert [k for _, k in trail[:4]] == ["p", "n", "p", "n"]
+    assert [t for t, _ in lead[:4]] == pytest.approx([0, 1e-9, 3e-9, 4e-9])
+    assert [t for t, _ in trail[:4]] == pytest.approx([0, 2e-9, 3e-9, 5e-9])
+    with pytest.raises(rn.RingNoiseError):
+        rn.edge_offsets(0, 1e-9)
+
+
+def common(psd_n, psd_p, cross, n_passes=4, window=0.1e-9, current=1e-6, delay=1e-9):
+    return rn.common_width_variance(FREQ, psd_n, psd_p, cross, {"n": window, "p": window},
+                                    {"n": current, "p": current}, {"n": delay, "p": delay}, n_passes)
+
+
+def test_common_white_noise_adds_every_ramp():
+    # ramps 1 ns apart, none overlapping: 12 N ramps a pass, each S t_r / (2 I^2)
+    zero = np.zeros_like(FREQ)
+    got = common(np.full_like(FREQ, 1e-24), zero, zero)
+    assert got == pytest.approx(4 * 12 * 1e-24 * 0.1e-9 / 2 / 1e-12, rel=0.01)
+
+
+def test_common_slow_noise_cancels_in_the_width():
+    # all noise below 1 kHz: the twelve N ramps a pass with + and the twelve with - see the same current
+    freq_slow = np.array([1.0, 1e3, 1.001e3, 1e10])
+    psd = np.array([1e-20, 1e-20, 1e-40, 1e-40])
+    zero = np.zeros_like(freq_slow)
+    got = rn.common_width_variance(freq_slow, psd, zero, zero, {"n": 0.5e-9, "p": 0.5e-9}, {"n": 1e-6, "p": 1e-6},
+                                   {"n": 0.55e-9, "p": 0.55e-9}, 200)
+    same_sign = (12 * 200 * 0.5e-9 / 1e-6) ** 2 * 1e-20 * 1e3  # had the trailing edges not cancelled
+    assert got < 1e-6 * same_sign
+
+
+def test_common_noise_refusals():
+    zero = np.zeros_like(FREQ)
+    with pytest.raises(rn.RingNoiseError):
+        common(np.full_like(FREQ, 1e-24), zero, zero[:-1])
+    with pytest.raises(rn.RingNoiseError):
+        common(np.full_like(FREQ, 1e-24), zero, zero, n_passes=0)
+
+
+def test_decks_tie_the_clamps_off_and_hold_s_and_t(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    corner = {"name": "typical", "process": "tt", "vdd": 1.2, "temp": 27}
+    assert rn.stage("1", "in1", "out1", "vbn", "vbp", "vs1") == "x1 in1 out1 vs1 0 vbn vbp vs1 0 ring_stage"
+    tran = rn.tran_deck(corner, 1.0, 0.0)
+    noise = rn.noise_deck(corner, 1.0, 0.9, 0.3)
+    for deck in (tran, noise):
+        assert "set num_threads=1" in deck
+        assert "cornerRES.lib res_typ" in deck and "dac.spice" in deck
+    assert "tran 2p 17n 0 5p" in tran  # largest step at most 10 ps
+    for line in ("vhf xf.s 0 0.900000", "vtf xf.t 0 0", "vhr xr.s 0 0.300000", "vtr xr.t 0 {vdd}",
+                 "xfl ifl ofl vsfl 0 vbnq vbpq vsfl 0 ring_stage"):
+        assert line in noise
 
 
 def test_flicker_fit():

@@ -60,3 +60,13 @@ def test_a_trim_outside_the_window_fails(monkeypatch):
     monkeypatch.setattr(trim, "measure", lambda corner, code: (60e-12, 100, 50))
     with pytest.raises(trim.TrimError):
         trim.search(None)
+
+
+def test_the_ruled_out_trial_is_stopped(monkeypatch):
+    # a falls with the code: 16 is too small, so the round needs 8 and stops 24
+    monkeypatch.setattr(trim, "measure", lambda corner, code: ((40.0 - 1.2 * code) * 1e-12, 200, 100))
+    stopped = []
+    monkeypatch.setattr(trim.macro, "stop_runs", stopped.append)
+    trim.search(None)
+    assert stopped[0] == "code24_"
+    assert "code8_" not in stopped

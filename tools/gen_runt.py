@@ -27,14 +27,15 @@ L = ["* runt: a runt at the pass buffer's input into the ripple counter (design-
      "VA vdda 0 {vdd}", "VD vddd 0 {vddd}", "VPD pd 0 0",
      "* the ring's VBN for the pass watchdog: a diode of four VBN units on the 10 uA reference",
      "IVBN vdda vbn 10u", "XDVBN vbn vbn 0 0 sg13_lv_nmos w=2u l=1u",
-     "* CLR high at the start gives the flops a defined state for the operating point",
-     "VCLR clr 0 pwl(0 {vddd} 0.5n {vddd} 0.55n 0)"]
+     "* No operating point: at slow and -40 C its gmin stepping ran for over 50 minutes. The run",
+     "* starts from zero (uic) and CLR, high for the first 2 ns, sets the flops and the width latches.",
+     "VCLR clr 0 pwl(0 {vddd} 2n {vddd} 2.05n 0)"]
 for name, runt in CASES.items():
     pwl = " ".join(f"{t:.4e} {{{v:g}*vdd}}" for t, v in pulses() + runt)
     L += [f"* copy {name}", f"V{name} s{name} 0 pwl({pwl})", f"R{name} s{name} in{name} 50",
           f"XB{name} in{name} pass{name} 0 clr pd vbn vdda 0 done{name} passbuf",
           f"XC{name} pass{name} clr " + " ".join(f"q{name}_{i}" for i in range(10)) + f" pd{name} vddd 0 gurtick_counter"]
-L += [".tran 10p 76n", ".control", "run"]
+L += [".tran 10p 76n uic", ".control", "run"]
 for name in CASES:
     L.append(f"let code_{name} = " + " + ".join(f"(v(q{name}_{i})[length(time)-1] gt 0.5)*{2 ** i}" for i in range(10)))
 L.append("let runt_bad = " + " + ".join(f"((code_{n} ne 15) and (code_{n} ne 16))" for n in list(CASES)[:-1]))

@@ -1,69 +1,86 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------------------------------
+# ring_noise.py: jitter and energy estimate of one ring stage
+# ----------------------------------------------------------------------------------------------
 """Jitter, noise and energy of the ring's stage, from ngspice: an estimate, since ngspice has no
 periodic noise analysis and its devices are silent in transient.
 
 Run from the repository root:  python3 tools/ring_noise.py --corner typical [--keep FOLDER]
 
-What is simulated (the kit's sg13_lv models and cparasitic at the corner of
+What is simulated (the kit's sg13_lv models, cparasitic, cap_cmim and rhigh at the corner of
 signoff/gurtick.limits.toml, one thread a run, at most two runs at once), for each stage-current
 scale k in SCALES:
 
-* Bias as in the dac: an ideal current 10 uA * k into four diode-connected sg13_lv_nmos w=0.5u l=1u
-  (VBN); two such NMOS mirror 5 uA * k into a diode sg13_lv_pmos w=3u l=1u (VBP); the dac's bias wire
-  and cap_cmim loads on both lines.
-* Transient: a source (50 ohm, 50 ps edges) drives a ring_stage (cells/ring.spice, included), which
-  drives the stage under test, which drives a third stage as its load; each has its own supply, so
-  the charge that the stage under test draws over one rising and one falling input is measured. A
-  held copy gives the static trip point V_M of the restoring inverter (DC sweep of node s: where t
-  crosses VDD/2).
+* Bias: the dac of cells/dac.spice itself (included), fed an ideal IREF of 10 uA * k, awake (PD
+  low), its shrink leg at code 16 through TRIM and T[4:0]; its VBN and VBP feed every stage below.
+  Each ring_stage of cells/ring.spice (included) filters them through its own local RC (rhigh and
+  MOS caps).
+* Every stage has its own supply, and both its clamps held off: CLAMP_HIGH at that supply (as the
+  even stages' in the ring), CLAMP_LOW at 0 (as the odd stages').
+* Transient: a source (50 ohm, 50 ps edges) drives a ring_stage, which drives the stage under test,
+  which drives a third stage as its load; the charge that the stage under test draws over one
+  rising and one falling input is measured. A held copy gives the static trip point V_M of the
+  restoring inverter (DC sweep of node s: where t crosses VDD/2).
 * For k > 1 a cparasitic is added at node s of every stage: first (k - 1) C_s (C_s = I/slope of the
   falling ramp at 1x), then corrected twice (a ramp-share step, then a secant step) until the loop
   delay equals the 1x one. C can't be removed, so the 0.5x row keeps the cell's own C and its delay
   about doubles (the table says so).
 * .noise at the operating point of the ramp (per edge): the input at its new rail, node t held at
-  its old rail (so the completion pair is off, as it is during the ramp) and node s held by an ideal
-  source at the midpoint between its resting rail and V_M. The output is the noise of the current in
-  that source: the short-circuit current noise S_i(f) that charges s (starver, with the input device
-  as its cascode). Two copies take their bias from the lines (total) and two through a noiseless
-  buffered low-pass (local: the stage's own devices only). The bias lines' voltage noise is taken too.
+  its old rail (so the bypass of the active starver is off and OUT, the kick dummies' gate, sits at
+  its old rail, as during the ramp) and node s held by an ideal source at the midpoint between its
+  resting rail and V_M. The output is the noise of the current in that source: the short-circuit
+  current noise S_i(f) that charges s (starver, with the input device as its cascode, and the
+  local RC's resistor through the starver's gate). Two copies take their bias from the lines
+  (total) and two through a noiseless buffered low-pass (local: the stage's own devices and RC
+  only). The bias lines' voltage noise is taken too.
 
 Why this formula. Node s is a ramp charged by I + i_n(t) from a noiseless start (the rail: the
-completion pair has finished it) until the restoring inverter decides. The decision moves by
--q_n / I, q_n being the noise charge collected in the window t_r, so for white noise of one-sided
-PSD S_i:
+bypass has finished it) until the restoring inverter decides. The decision moves by -q_n / I, q_n
+being the noise charge collected in the window t_r, so for white noise of one-sided PSD S_i:
 
     sigma_t^2 = S_i t_r / (2 I^2)           (per ramp; the ISF-free first-crossing estimate)
 
 and for any spectrum sigma_t^2 = (1/I^2) int S_i(f) [sin(pi f t_r) / (pi f)]^2 df. t_r runs from the
 input at VDD/2 to the restoring inverter's output t at VDD/2 (from the transient): near V_M the
 restoring inverter's Miller capacitance slows s, and the charge s collects there still sets when t
-switches. I and S_i come from the held operating point. The white part is the spectrum less its 1/f
-line K/f (fitted over the lowest decade), weighted by the window above; the comment line also gives
-the flat formula with S at 100 MHz. Over n passes of the same device the weight gains the Fejer
-factor [sin(pi n f T) / sin(pi f T)]^2 (T the loop delay): white noise grows as n, the 1/f line, used
-for the slow part, up to n^2 (a slow current error in one starver shifts the same pulse edge in every
-pass, like a mismatch that moves). The other textbook estimate, the voltage PSD of s at a DC
-mid-transition point integrated over a band and divided by the slope squared, needs a band that the
-ramp doesn't define and a DC balance the ramp never passes through, so it is not used.
-Assumptions: I constant over the window (its midpoint value), the restoring inverters' own jitter
-neglected (their peak current is ten times the starved one), the charge-sharing jump at the start of the rising
-ramp counted as window (a slight overestimate), the merge and the shrink element not included,
-ideal sources noiseless.
+switches. I and S_i come from the held operating point. The spectrum is split into its 1/f line K/f
+(fitted over the lowest decade) and the rest, called white below; the rest carries the local RC's
+resistor noise, flat up to the RC's corner (about 60 MHz) and at 1x several times the starver's own
+channel noise there. Over n passes of the same device the weight gains the Fejer factor
+[sin(pi n f T) / sin(pi f T)]^2 (T the loop delay): white noise grows as n, the 1/f line up to n^2
+(a slow current error in one starver shifts the same pulse edge in every pass, like a mismatch that
+moves). Both parts now take that factor: the first cut's tool weighted the rest by n alone, which
+the RC's noise, correlated over a few ns, no longer allows. The comment lines also give the flat
+formula with S at 100 MHz and the independent-pass width sqrt(24 n) sigma_e. The other textbook
+estimate, the voltage PSD of s at a DC mid-transition point integrated over a band and divided by
+the slope squared, needs a band that the ramp doesn't define and a DC balance the ramp never passes
+through, so it is not used. Assumptions: I constant over the window (its midpoint value), the
+restoring inverters' own jitter neglected (their peak current is ten times the starved one), the
+charge-sharing jump at the start of the rising ramp counted as window (a slight overestimate), the
+merge and the shrink element not included, the bias lines loaded by the deck's stages only (the
+dac's 384 and 600 fF hold them, against some 50 fF of MOS cap a stage behind 50 kohm), ideal
+sources noiseless.
 
 Accumulation. The count is set by the pulse WIDTH, so what counts is the difference of the trailing
 and leading edges. Per pass each of the 12 stages makes one NMOS-starved ramp (falling s) and one
-PMOS-starved ramp (rising s), one in each pulse edge; independent white noise gives
-sigma_W^2 = 12 n (sigma_N^2 + sigma_P^2) = 24 n sigma_e^2, with sigma_e^2 the mean of the two, and
-n = (T + T0) / a passes for an interval T (T0 = 0.64 ns, a = 25 ps). The rms count noise is sigma_W / a.
-The last few passes, where the pulse is narrower than a stage's ramp and its two edges share a stage,
-are counted like the others (a few of about 226).
+PMOS-starved ramp (rising s), one in each pulse edge, each from its own starver and RC; for
+independent passes sigma_W^2 = 12 n (sigma_N^2 + sigma_P^2) = 24 n sigma_e^2, with sigma_e^2 the
+mean of the two, and n = (T + T0) / a passes for an interval T (T0 = 0.64 ns, a = 25 ps). The rms
+count noise is sigma_W / a. The last few passes, where the pulse is narrower than a stage's ramp and
+its two edges share a stage, are counted like the others (a few of about 226).
 
-Bias lines. VBN and VBP feed every stage at once. In the width the odd stages' NMOS ramps (leading
-edge) and the even stages' (trailing edge) see the same shift, and likewise the PMOS ramps: an even
-ring cancels it to first order, and what is left is a shift of the loop delay, printed as the rms of
-its mean over a conversion. Its share of the count needs an imbalance between the two edges'
-sensitivities; the figure printed is for 1 % (a stated assumption, not a simulation). VBP also
-starves the shrink element, which this tool doesn't simulate; the VBP noise is printed for it.
+Bias lines. VBN and VBP feed every stage at once, each stage through its own RC. Their share of the
+held currents' noise is the total copies' less the local ones', so the RC's filtering comes from the
+circuit. The first cut's tool took the lines' share of the width as cancelled by the even ring; now
+every ramp of a conversion is placed at its own time (pass m starts its leading edge at m T_loop and
+its trailing edge (n - m) a later) and the common noise is summed over all of them with signs,
+trailing less leading (common_width_variance): slow noise cancels, since each pass has six N and six
+P ramps in each edge, and what the RC lets through from the lines counts where the two edges see it
+at different times. The cross spectrum of the two kinds' currents is taken as real (.noise gives the
+power of their sum only). Slow line noise still shifts the loop delay, printed as the rms of its
+mean over a conversion; its share of the count needs an imbalance between the two edges'
+sensitivities, printed for 1 % (a stated assumption, not a simulation). VBS, which starves the
+shrink element (not simulated here), is mirrored from VBP; its noise is printed for it.
 
 Slow noise is integrated from F_LOW_HZ (1 Hz: a stated assumption on how long ago the two-point
 calibration ran; each decade lower adds about the same; --f-low moves it).
@@ -74,7 +91,8 @@ jitter variance 24 sigma_e^2 and power E_pass / (2 T_loop), E_pass being the ene
 FOM = L + 10 log10(P / 1 mW) - 20 log10(f0 / df) = 10 log10(c P / 1 mW).
 
 Energy: E_ring = n * 12 * VDD * Q_stage, Q_stage being the supply charge of the stage under test
-over one rising and one falling input (less its standing leakage). The merge is not included.
+over one rising and one falling input (less its standing leakage). The merge and the dac are not
+included.
 """
 
 import argparse
@@ -108,9 +126,10 @@ MISMATCH = 0.01  # edge-to-edge imbalance of the bias sensitivity assumed for th
 EDGE_PS = 50
 PULSE_NS = 8.0  # input high time: longer than two stage delays at 0.5x
 TRAN_STOP_NS = 1 + 2 * PULSE_NS
+TRAN_STEP_PS = 5  # largest step; steps above 10 ps misjudge the ring's edges
 MAX_RUNS = 2
 
-NOISE_OUTPUTS = ("hfl", "hrl", "hft", "hrt", "hsum", "vbn", "vbp")
+NOISE_OUTPUTS = ("hfl", "hrl", "hft", "hrt", "hsum", "vbn", "vbp", "vbs")
 
 
 class RingNoiseError(Exception):
@@ -187,7 +206,8 @@ def _check_spectrum(freq, psd, f_low):
 
 
 def accumulated_variance(freq, psd, window_s, t_loop_s, n_passes, f_low=F_LOW_HZ):
-    """int S(f) [sin(pi f t_r)/(pi f)]^2 [sin(pi n f T)/sin(pi f T)]^2 df, from f_low to the spectrum's top.
+    """int S(f) [sin(pi f t_r)/(pi f)]^2 [sin(pi n f T)/sin(pi f T)]^2 df, from f_low up, the tail
+    above the spectrum's top taken as flat (as in ramp_variance).
 
     Charge variance (C^2, for S in A^2/Hz) of n ramps of length t_r, one every T, of the same device.
     Below f_b = 1/(2T) the Fejer factor is taken exactly on a grid finer than 1/(40 n T); above it
@@ -209,6 +229,7 @@ def accumulated_variance(freq, psd, window_s, t_loop_s, n_passes, f_low=F_LOW_HZ
         grid = np.geomspace(max(f_b, f_low), freq[-1], 4000)
         window = (np.sin(math.pi * grid * window_s) / (math.pi * grid)) ** 2
         total += n_passes * np.trapezoid(_interp_loglog(freq, psd, grid) * window, grid)
+    total += n_passes * psd[-1] / (2 * math.pi ** 2 * freq[-1])
     return float(total)
 
 
@@ -220,6 +241,85 @@ def window_mean_variance(freq, psd, span_s, f_low=F_LOW_HZ):
     grid = np.geomspace(f_low, freq[-1], 20000)
     arg = math.pi * grid * span_s
     return float(np.trapezoid(_interp_loglog(freq, psd, grid) * (np.sin(arg) / arg) ** 2, grid))
+
+
+def edge_offsets(delay_n_s, delay_p_s, stages=STAGES):
+    """Where each ramp of a pass starts, from stage 1's input, and its kind.
+
+    The pulse is high-going at stage 1's input: its leading edge makes an N ramp (falling s) at the
+    odd stages and a P ramp at the even ones, its trailing edge the other kind. Returns two lists of
+    (offset, kind), leading and trailing, each offset the sum of the delays of the stages before."""
+    if delay_n_s <= 0 or delay_p_s <= 0:
+        raise RingNoiseError("edge_offsets: stage delays must be above zero")
+    delay = {"n": delay_n_s, "p": delay_p_s}
+    edges = []
+    for first in ("n", "p"):
+        kinds = [first if j % 2 == 0 else ("p" if first == "n" else "n") for j in range(stages)]
+        starts = np.concatenate(([0.0], np.cumsum([delay[k] for k in kinds])[:-1]))
+        edges.append(list(zip(starts.tolist(), kinds)))
+    return edges[0], edges[1]
+
+
+def _pass_sum(freq, period_s, count):
+    """sum over m < count of exp(-j 2 pi f m P) = exp(-j (count - 1) x) sin(count x) / sin(x), x = pi f P."""
+    x = math.pi * np.asarray(freq, float) * period_s
+    sine = np.sin(x)
+    near = np.abs(sine) < 1e-9
+    # at x = k pi the ratio's limit is count (-1)^(k (count - 1))
+    ratio = np.where(near, count * np.cos(np.round(x / math.pi) * math.pi * (count - 1)),
+                     np.sin(count * x) / np.where(near, 1.0, sine))
+    return np.exp(-1j * (count - 1) * x) * ratio
+
+
+def common_width_variance(freq, s_n, s_p, s_np, windows, currents, delays, n_passes, lsb_s=A_LSB_S,
+                          f_low=F_LOW_HZ):
+    """Width variance (s^2) over a conversion from a current noise that every stage shares (the bias lines).
+
+    s_n, s_p: one-sided PSDs of that noise in the N and P ramps' currents (A^2/Hz); s_np: their cross
+    spectrum, taken as real. windows, currents, delays: {"n": ..., "p": ...} of one stage. Every ramp
+    of the conversion is placed at its own time: pass m (m < ceil(n)) starts its leading edge at
+    m T_loop and its trailing edge w_m = (n - m) a later; a ramp of kind x starting at t_k moves its
+    edge by -(1/I_x) times the charge the noise brings in [t_k, t_k + t_r,x]; the width is the sum
+    over trailing edges less the sum over leading ones. With G_x(f) = W_x(f)/I_x sum_k s_k
+    exp(-j 2 pi f t_k) (s_k = -1 trailing, +1 leading; W_x the window's transform):
+
+        sigma^2 = int S_n |G_n|^2 + S_p |G_p|^2 + 2 S_np Re(G_n G_p*) df
+
+    on a grid 1/(16 span) apart, with the tail above the spectrum's top taken as incoherent."""
+    freq = np.asarray(freq, float)
+    for psd in (s_n, s_p):
+        _check_spectrum(freq, psd, f_low)
+    s_np = np.asarray(s_np, float)
+    if s_np.shape != freq.shape or not np.all(np.isfinite(s_np)):
+        raise RingNoiseError("common_width_variance: cross spectrum must match the frequencies")
+    if n_passes < 1 or lsb_s <= 0 or min(*windows.values(), *currents.values()) <= 0:
+        raise RingNoiseError("common_width_variance: needs n >= 1 and positive windows, currents and a")
+    lead, trail = edge_offsets(delays["n"], delays["p"])
+    t_loop = sum(delays[kind] for _, kind in lead)
+    count = int(math.ceil(n_passes - 1e-9))
+    first_width = n_passes * lsb_s
+    span = count * t_loop + first_width
+    step = 1 / (16 * span)
+    low = np.geomspace(f_low, 4 * step, 200) if 4 * step > f_low else np.array([f_low])
+    grid = np.concatenate((low[:-1], np.arange(max(4 * step, f_low), freq[-1], step), [freq[-1]]))
+    lead_sum = _pass_sum(grid, t_loop, count)
+    trail_sum = np.exp(-2j * math.pi * grid * first_width) * _pass_sum(grid, t_loop - lsb_s, count)
+    gains = {}
+    for kind in "np":
+        phase = 2 * math.pi * grid * windows[kind]
+        transform = (1 - np.exp(-1j * phase)) / (2j * math.pi * grid)
+        inside_lead = sum(np.exp(-2j * math.pi * grid * t) for t, k in lead if k == kind)
+        inside_trail = sum(np.exp(-2j * math.pi * grid * t) for t, k in trail if k == kind)
+        gains[kind] = transform / currents[kind] * (inside_lead * lead_sum - inside_trail * trail_sum)
+    psd_n = _interp_loglog(freq, s_n, grid)
+    psd_p = _interp_loglog(freq, s_p, grid)
+    bound = np.sqrt(psd_n * psd_p)
+    cross = np.clip(np.interp(np.log(grid), np.log(freq), s_np), -bound, bound)
+    body = psd_n * np.abs(gains["n"]) ** 2 + psd_p * np.abs(gains["p"]) ** 2 + \
+        2 * cross * np.real(gains["n"] * np.conj(gains["p"]))
+    ramps = {kind: count * sum(1 for _, k in lead + trail if k == kind) for kind in "np"}
+    tail = sum(ramps[kind] * np.asarray(psd)[-1] / currents[kind] ** 2 for kind, psd in (("n", s_n), ("p", s_p)))
+    return float(np.trapezoid(body, grid) + tail / (2 * math.pi ** 2 * freq[-1]))
 
 
 def flicker_coefficient(freq, psd, decade=10.0):
@@ -355,22 +455,25 @@ def read_values(log, names):
 
 def model_lines(corner):
     folder = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models")
-    return [*tables.model_lines(corner), f".lib {folder}/cornerCAP.lib cap_{corner.get('cap', 'typ')}"]
+    return [*tables.model_lines(corner), f".lib {folder}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
+            f".lib {folder}/cornerRES.lib res_{corner.get('res', 'typ')}"]
 
 
 def bias_lines(scale):
-    """The dac's VBN and VBP legs, fed by an ideal 10 uA * scale, with the dac's line loads."""
-    lines = ["vbias vb 0 {vdd}", f"ibn vb vbn {IREF_A * scale:.6g}"]
-    lines += [f"xdn{i} vbn vbn 0 0 sg13_lv_nmos w=0.5u l=1u" for i in range(1, 5)]
-    lines += [f"xmp{i} vbp vbn 0 0 sg13_lv_nmos w=0.5u l=1u" for i in range(1, 3)]
-    lines += ["xdp vbp vbp vb vb sg13_lv_pmos w=3u l=1u",
-              "xcbn vbn 0 cparasitic c=10f", "xkn vbn 0 cap_cmim w=26u l=26u",
-              "xcbp vbp 0 cparasitic c=10f", "xkp vb vbp cap_cmim w=32u l=32u"]
-    return lines
+    """The dac of cells/dac.spice on an ideal IREF of 10 uA * scale, awake, its shrink leg at code 16."""
+    # TRIM high puts the shrink leg on T[4:0], so the code does not hang on the latches' DC state
+    return ["vbias vb 0 {vdd}", f"ibias vb iref {IREF_A * scale:.6g}",
+            "xdac iref 0 vb 0 0 0 0 0 0 0 0 0 vb 0 code0 code1 code2 code3 code4 vbn vbp vbs vb vb 0 dac"]
+
+
+def stage(name, inp, out, vbn, vbp, supply):
+    """A ring_stage on its own supply, both clamps off: CLAMP_HIGH at the supply, CLAMP_LOW at 0."""
+    return f"x{name} {inp} {out} {supply} 0 {vbn} {vbp} {supply} 0 ring_stage"
 
 
 def header(title, corner):
-    return [f"{title}, {corner['name']}", *model_lines(corner), f".include {ROOT / 'cells' / 'ring.spice'}"]
+    return [f"{title}, {corner['name']}", *model_lines(corner),
+            f".include {ROOT / 'cells' / 'ring.spice'}", f".include {ROOT / 'cells' / 'dac.spice'}"]
 
 
 def tran_deck(corner, scale, c_add_f):
@@ -378,15 +481,15 @@ def tran_deck(corner, scale, c_add_f):
     lines = header(f"ring stage transient, scale {scale:g}", corner) + bias_lines(scale)
     lines += [f"vs{i} vs{i} 0 {{vdd}}" for i in range(3)]
     lines += [f"vin src 0 pulse(0 {{vdd}} 1n {EDGE_PS}p {EDGE_PS}p {PULSE_NS:g}n 100n)", "rin src in0 50",
-              "x0 in0 in1 vbn vbp vs0 0 ring_stage", "x1 in1 out1 vbn vbp vs1 0 ring_stage",
-              "x2 out1 out2 vbn vbp vs2 0 ring_stage"]
+              stage("0", "in0", "in1", "vbn", "vbp", "vs0"), stage("1", "in1", "out1", "vbn", "vbp", "vs1"),
+              stage("2", "out1", "out2", "vbn", "vbp", "vs2")]
     if c_add_f > 0:
         lines += [f"xa{i} x{i}.s 0 cparasitic c={c_add_f:.4g}f" for i in range(3)]
     # static trip point of the restoring inverter: s swept by a source, input low
-    lines += ["vsq vsq 0 {vdd}", "vqi inq 0 0", "xq inq outq vbn vbp vsq 0 ring_stage", "vq xq.s 0 0"]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+    lines += ["vsq vsq 0 {vdd}", "vqi inq 0 0", stage("q", "inq", "outq", "vbn", "vbp", "vsq"), "vq xq.s 0 0"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save v(in1) v(x1.s) v(x1.t) v(out1) i(vs1) v(xq.t)",
-              f"tran 2p {TRAN_STOP_NS:g}n 0 5p",
+              f"tran 2p {TRAN_STOP_NS:g}n 0 {TRAN_STEP_PS}p",
               "wrdata tran.txt v(in1) v(x1.s) v(x1.t) v(out1) i(vs1)",
               f"dc vq 0 {vdd:g} 0.001",
               "wrdata trip.txt v(xq.t)",
@@ -401,16 +504,18 @@ def noise_deck(corner, scale, mid_n_v, mid_p_v):
     # copies; the buffer keeps the filter from loading the lines
     lines += ["eqn vbnb 0 vbn 0 1", "rqn vbnb vbnq 1k noisy=0", "cqn vbnq 0 1e6",
               "eqp vbpb 0 vbp 0 1", "rqp vbpb vbpq 1k noisy=0", "cqp vbpq 0 1e6"]
+    # s held between its resting rail and V_M; t held at its old rail, so the bypass of the active
+    # starver is off and OUT (the kick dummies' gates) sits at its old rail, as during the ramp
     copies = (("f", "vbn", "vbp", "{vdd}", mid_n_v, "0"), ("r", "vbn", "vbp", "0", mid_p_v, "{vdd}"),
               ("fl", "vbnq", "vbpq", "{vdd}", mid_n_v, "0"), ("rl", "vbnq", "vbpq", "0", mid_p_v, "{vdd}"))
     for name, bn, bp, v_in, v_s, v_t in copies:
         lines += [f"vs{name} vs{name} 0 {{vdd}}", f"vi{name} i{name} 0 {v_in}",
-                  f"x{name} i{name} o{name} {bn} {bp} vs{name} 0 ring_stage",
+                  stage(name, f"i{name}", f"o{name}", bn, bp, f"vs{name}"),
                   f"vh{name} x{name}.s 0 {v_s:.6f}", f"vt{name} x{name}.t 0 {v_t}"]
     # current noise to voltage (1 ohm), as magnitudes: the NMOS ramp's source current is negative
     lines += ["hft hft 0 vhf -1", "hrt hrt 0 vhr 1", "hfl hfl 0 vhfl -1", "hrl hrl 0 vhrl 1",
               "hs1 hsa 0 vhf -1", "hs2 hsum hsa vhr 1", "vac nac 0 dc 0 ac 1"]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "op",
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
               "print i(vhf) i(vhr) i(vhfl) i(vhrl) v(vbn) v(vbp)"]
     for k, out in enumerate(NOISE_OUTPUTS):
         lines += [f"noise v({out}) vac dec {NOISE_POINTS_PER_DECADE} {F_LOW_HZ:g} {F_HIGH_HZ:g}",
@@ -466,33 +571,40 @@ def estimate(corner, tran, op, spectra, n_passes=None, f_low=F_LOW_HZ):
     currents = {"n": -op["i(vhfl)"], "p": op["i(vhrl)"]}
     local = {"n": spectra["hfl"], "p": spectra["hrl"]}
     t_loop = STAGES / 2 * (e["n"]["delay_s"] + e["p"]["delay_s"])
-    sigma2_white, var_slow, white, flicker = {}, {}, {}, {}
+    sigma2_white, var_white, var_slow, white, flicker = {}, {}, {}, {}, {}
     for key in "np":
         freq, psd = local[key]
         window = e[key]["window_s"]
         flicker[key] = flicker_coefficient(freq, psd)
         line = flicker[key] / freq
-        sigma2_white[key] = ramp_variance(freq, np.maximum(psd - line, 0), window) / currents[key] ** 2
+        rest = np.maximum(psd - line, 0)
+        sigma2_white[key] = ramp_variance(freq, rest, window) / currents[key] ** 2
         white[key] = float(np.interp(math.log(1e8), np.log(freq), psd - line))
+        # the rest is not white below the local RC's corner: its ramps a pass apart are weighted as the 1/f line's
+        var_white[key] = accumulated_variance(freq, rest, window, t_loop, n, f_low) / currents[key] ** 2
         var_slow[key] = accumulated_variance(freq, line, window, t_loop, n, f_low) / currents[key] ** 2
     sigma_n, sigma_p = math.sqrt(sigma2_white["n"]), math.sqrt(sigma2_white["p"])
     sigma_e = edge_sigma(sigma_n, sigma_p)
-    w_white = width_sigma(sigma_n, sigma_p, n)
+    w_independent = width_sigma(sigma_n, sigma_p, n)
+    w_white = math.sqrt(STAGES * (var_white["n"] + var_white["p"]))
     w_slow = math.sqrt(STAGES * (var_slow["n"] + var_slow["p"]))
-    w_total = math.hypot(w_white, w_slow)
     # bias lines: the part of the held currents' noise that the noiseless copies lack
     freq = spectra["hft"][0]
     s_nb = np.maximum(spectra["hft"][1] - spectra["hfl"][1], 0)
     s_pb = np.maximum(spectra["hrt"][1] - spectra["hrl"][1], 0)
     cross = (spectra["hsum"][1] - spectra["hft"][1] - spectra["hrt"][1]) / 2
     cross = np.clip(cross, -np.sqrt(s_nb * s_pb), np.sqrt(s_nb * s_pb))
+    w_bias = math.sqrt(common_width_variance(
+        freq, s_nb, s_pb, cross, {key: e[key]["window_s"] for key in "np"}, currents,
+        {key: e[key]["delay_s"] for key in "np"}, n, f_low=f_low))
+    w_total = math.sqrt(w_white ** 2 + w_slow ** 2 + w_bias ** 2)
     c_n = e["n"]["window_s"] / currents["n"]
     c_p = e["p"]["window_s"] / currents["p"]
     half = STAGES / 2
     s_loop = half ** 2 * (c_n ** 2 * s_nb + c_p ** 2 * s_pb + 2 * c_n * c_p * cross)
     t_conv = n * t_loop
     loop_shift = math.sqrt(window_mean_variance(freq, np.maximum(s_loop, 0), t_conv, f_low))
-    v_rms = {line: math.sqrt(window_mean_variance(*spectra[line], t_conv, f_low)) for line in ("vbn", "vbp")}
+    v_rms = {line: math.sqrt(window_mean_variance(*spectra[line], t_conv, f_low)) for line in ("vbn", "vbp", "vbs")}
     e_pass = STAGES * vdd * tran["q_stage_c"]
     c_node = {key: currents[key] / e[key]["slope_v_s"] for key in "np"}
     return {
@@ -505,12 +617,14 @@ def estimate(corner, tran, op, spectra, n_passes=None, f_low=F_LOW_HZ):
         "t_loop_ns": t_loop * 1e9, "passes": n, "t_conv_us": t_conv * 1e6,
         "s_white_n": white["n"], "s_white_p": white["p"],
         "jitter_n_ps": sigma_n * 1e12, "jitter_p_ps": sigma_p * 1e12, "jitter_edge_ps": sigma_e * 1e12,
-        "width_white_ps": w_white * 1e12, "width_slow_ps": w_slow * 1e12,
+        "width_white_ps": w_white * 1e12, "width_slow_ps": w_slow * 1e12, "width_bias_ps": w_bias * 1e12,
+        "width_independent_ps": w_independent * 1e12,
         "noise_5ns_white_lsb": to_lsb(w_white), "noise_5ns_slow_lsb": to_lsb(w_slow),
+        "noise_5ns_bias_lsb": to_lsb(w_bias),
         "noise_5ns_lsb": to_lsb(w_total),
         "bias_loop_shift_ps": loop_shift * 1e12,
         "bias_count_lsb_1pct": to_lsb(MISMATCH * n * loop_shift),
-        "vbn_slow_uv": v_rms["vbn"] * 1e6, "vbp_slow_uv": v_rms["vbp"] * 1e6,
+        "vbn_slow_uv": v_rms["vbn"] * 1e6, "vbp_slow_uv": v_rms["vbp"] * 1e6, "vbs_slow_uv": v_rms["vbs"] * 1e6,
         "vbn_v": op["v(vbn)"], "vbp_v": op["v(vbp)"],
         "q_stage_fc": tran["q_stage_c"] * 1e15, "e_pass_pj": e_pass * 1e12,
         "e_ring_5ns_pj": ring_energy(tran["q_stage_c"], vdd, n) * 1e12,
@@ -582,7 +696,8 @@ def simulate(corner, folder, f_low=F_LOW_HZ):
 def report(corner, results, c_s, added):
     one = results[1.0]
     lines = [f"# ring stage noise estimate from .noise at the ramp's held operating point (an estimate: ngspice has "
-             f"no periodic noise analysis); corner {corner['name']}, schematic with estimated wire loads",
+             f"no periodic noise analysis); corner {corner['name']}, schematic with estimated wire loads, "
+             f"bias from the dac of cells/dac.spice",
              f"# n = (T + T0)/a = {one['passes']:.1f} passes at T = 5 ns, T0 = 0.64 ns, a = 25 ps; 1/f integrated "
              f"from {one['f_low']:g} Hz (assumed: time since the two-point calibration)",
              f"# stage: I_N = {one['i_n_ua']:.3g} uA, I_P = {one['i_p_ua']:.3g} uA, C_s = I/slope at mid-ramp "
@@ -595,19 +710,23 @@ def report(corner, results, c_s, added):
              f"1/f line K/f: K_N {one['flicker_n']:.3g}, K_P {one['flicker_p']:.3g} A^2",
              f"# flat-white formula S t_r/(2 I^2) with S at 100 MHz: N {one['flat_jitter_n_ps']:.3f} ps, "
              f"P {one['flat_jitter_p_ps']:.3f} ps (the printed jitter weighs the whole spectrum by the ramp window)"]
+    lines.append(f"# white width {one['width_white_ps']:.1f} ps with the Fejer weight; independent passes, "
+                 f"sqrt(24 n) sigma_e: {one['width_independent_ps']:.1f} ps")
     figures = ("jitter_edge_ps", "jitter_n_ps", "jitter_p_ps", "t_loop_ns", "width_white_ps", "width_slow_ps",
-               "noise_5ns_white_lsb", "noise_5ns_slow_lsb", "noise_5ns_lsb", "fom_dbc_hz", "bias_loop_shift_ps",
-               "bias_count_lsb_1pct", "vbn_slow_uv", "vbp_slow_uv", "q_stage_fc", "e_pass_pj", "e_ring_5ns_pj")
+               "width_bias_ps", "noise_5ns_white_lsb", "noise_5ns_slow_lsb", "noise_5ns_bias_lsb", "noise_5ns_lsb",
+               "fom_dbc_hz", "bias_loop_shift_ps",
+               "bias_count_lsb_1pct", "vbn_slow_uv", "vbp_slow_uv", "vbs_slow_uv", "q_stage_fc", "e_pass_pj", "e_ring_5ns_pj")
     lines += [f"{name} = {one[name]:.6g}" for name in figures]
     lines.append("# trade: stage current and node capacitance of s scaled together, C added at s so that the loop "
                  "delay stays (0.5x can't remove C: its delay grows)")
-    lines.append("# scale  I_N_uA  C_add_fF  C_s_fF  t_loop_ns  jitter_edge_ps  noise_5ns_lsb(white)  noise_5ns_lsb(all)  "
-                 "e_ring_5ns_pj  fom_dbc_hz")
+    lines.append("# scale  I_N_uA  C_add_fF  C_s_fF  t_loop_ns  jitter_edge_ps  noise_5ns_lsb(white)  noise_5ns_lsb(1/f)  "
+                 "noise_5ns_lsb(bias)  noise_5ns_lsb(all)  e_ring_5ns_pj  fom_dbc_hz")
     for scale in SCALES:
         r = results[scale]
         lines.append(f"# {scale:5.2g}  {r['i_n_ua']:6.2f}  {added[scale]:8.2f}  {r['c_node_ff']:6.2f}  {r['t_loop_ns']:9.2f}  "
-                     f"{r['jitter_edge_ps']:14.3f}  {r['noise_5ns_white_lsb']:20.3f}  {r['noise_5ns_lsb']:18.3f}  "
-                     f"{r['e_ring_5ns_pj']:13.1f}  {r['fom_dbc_hz']:10.1f}")
+                     f"{r['jitter_edge_ps']:14.3f}  {r['noise_5ns_white_lsb']:20.3f}  {r['noise_5ns_slow_lsb']:18.3f}  "
+                     f"{r['noise_5ns_bias_lsb']:19.3f}  {r['noise_5ns_lsb']:18.3f}  {r['e_ring_5ns_pj']:13.1f}  "
+                     f"{r['fom_dbc_hz']:10.1f}")
     return "\n".join(lines)
 
 

@@ -47,7 +47,7 @@ signoff/pending.
 | figure | value | limit | run | from |
 |---|---|---|---|---|
 | LSB a, function, error, wake, energy rows | not measured: no trim code is recorded for this circuit; in the whole macro the pulse stops shrinking near 1.5 ns and never dies (doc/design-notes.md item 37) | see the specification | the macro benches stop at their start (signoff/pending) | - |
-| ring shrink per pass against width | 82 to 86.5 ps a pass from 5.5 to 1.5 ns at code 16 (before the final sizing); a stage pair within 0.2 ps from 0.9 to 3 ns with ideal bias | +-2 % of a (project row, next issue) | development decks in build/dev, typical, 2026-12-22 (doc/design-notes.md items 24 to 27) | schematic |
+| ring shrink per pass against width | 17.6 to 25 ps a pass from 1.7 to 0.8 ns at code 8 in the whole macro, 20.5 to 25.5 ps for ring, shrink, dac and pass buffer alone; a stage pair within 0.2 ps from 0.9 to 3 ns with ideal bias | +-2 % of a (project row, next issue) | development decks in build/dev, typical, 10 ps largest step, 2026-12-22 (doc/design-notes.md items 24 to 27 and 37) | schematic |
 | pass buffer and watchdog | narrowest PASS 0.65 / 0.91 / 0.57 ns; last pass to DONE_RAW 10.8 / 13.0 / 8.8 ns (typical / slow / fast) | project rows | `signoff sim signoff/gurtick.toml passbuf --corner typical,slow,fast` (2026-12-22) | schematic |
 | former T0 (INJ width minus interval) | 0.638 to 0.640 ns typical, 0.61 to 0.74 ns over the corners | project row 0.5 to 0.8 ns | `signoff sim signoff/gurtick.toml former --corner typical,slow,fast` (2026-12-21) | schematic |
 | former dead zone | 0.20 to 0.25 ns at every corner, no runt in the sweep | project rows 0.12 to 0.28 ns, 0 runts | `signoff sim signoff/gurtick.toml deadzone --corner typical,slow,fast` (2026-12-21) | schematic |
@@ -56,7 +56,7 @@ signoff/pending.
 | logic bench and reset test | 0 failures, 0 unknown outputs, 7 gated clock edges a conversion | 0, 0, at most 8 | `python3 benches/logic/run.py` (2026-12-22) | RTL and synthesised netlist in Icarus |
 | logic flow | 0 route violations; setup slack 0.263 / 1.489 ns, hold slack 0.285 / 0.091 ns (slow / fast, 5 % derate, 3.5 ns CLK) | 0, >= 0 | `python3 benches/flow/run.py` (2026-12-22) | routed layout of the logic |
 | ctrl energy in a 21-pass conversion | 10.35 pJ | (20 pJ budget of the ctrl) | `benches/ctrl_energy.sp` through `macro.ctrl_energy_per_conversion`, typical (2026-12-22) | kit-cell transistors |
-| rms noise at 5 ns | 13.5 LSB (estimate from .noise, first-cut ring) | 2 LSB (model row) | `make noise` (2026-12-21) | schematic, .noise estimate |
+| rms noise at 5 ns | 14.4 LSB (estimate from .noise, this ring stage: 9.6 white, 10.8 starvers' 1/f) | 2 LSB (model row) | `make noise` (typical, 2026-12-22) | schematic, .noise estimate |
 | a over supply at code 16 | 16.0 / 17.6 / 19.0 ps at 1.08 / 1.2 / 1.32 V | 20 to 30 ps at the trimmed code | development decks (build/dev, typical, 2026-12-22; doc/design-notes.md, a over supply) | schematic |
 | loop delay | 6.9 ns (ring with ideal bias); 6.84 ns in the whole macro at code 8 | >= 5.5 ns | development decks (build/dev, typical, 2026-12-22; not a sign-off bench) | schematic |
 

@@ -9,24 +9,42 @@ commands of the sign-off benches are in README.md.
 
 ### Noise against energy (typical, estimate from .noise)
 
-`python3 tools/ring_noise.py --corner typical` (2026-12-21), one ring stage of cells/ring.spice
-biased as in the dac, loaded by the next stage. ngspice has no periodic noise analysis: these are
-estimates from .noise at the ramp's mid-point and from a transient for the slope, and say so.
+`python3 tools/ring_noise.py --corner typical --keep build/noise/typical` (`make noise` without the
+kept folder; 2026-12-22, 86 s wall), one ring_stage of cells/ring.spice as it now stands (bypass,
+kick dummies, both clamps held off, local RC on VBN and VBP), biased by the dac of cells/dac.spice
+on an ideal IREF, driven and loaded by stages of its own kind. ngspice has no periodic noise
+analysis: these are estimates from .noise at the ramp's mid-point and from a transient for the
+slopes and windows. The first cut's figures (2026-12-21) are superseded by these.
 
-| stage current and node capacitance | white width noise at 5 ns | with the starvers' 1/f (from 1 Hz) | ring energy per 5 ns conversion | FOM |
-|---|---|---|---|---|
-| 0.5x (no added C; loop 11.9 ns) | 16.6 LSB | 29.1 LSB | 95.9 pJ | -152.4 dBc/Hz |
-| 1x (the cut) | 8.0 LSB | 13.5 LSB | 81.7 pJ | -154.5 dBc/Hz |
-| 2x (+3.65 fF on s) | 5.1 LSB | 10.0 LSB | 95.7 pJ | -157.8 dBc/Hz |
-| 4x (+10.4 fF on s) | 3.2 LSB | 7.5 LSB | 121.2 pJ | -160.8 dBc/Hz |
+The table gives the rms width error at a 5 ns interval (225.6 passes at a = 25 ps) for four stage
+currents, set by IREF; above 1x, C is added on node s so that the 12 stages' loop stays at 6.7 ns.
+"White" is a stage's own current noise less its 1/f line, the local RC's resistor noise included.
 
-Jitter per edge 2.7 ps rms (white). The row asks for 2 LSB at 5 ns: the cut is about 7x off. Two
-findings for the next round: (1) the starvers' own 1/f noise dominates, because a slow error of one
-starver moves the same edge on every pass and grows as n, not as the square root of n; more current
-does not cure it (4x still leaves about 6.8 LSB of 1/f), only much more starver gate area does, or
-a short time since the two-point calibration; (2) most of the ring's energy is crowbar current in the
-restoring inverter on the slow ramp (25 fC drawn per stage per pass, 5 fC of it into node s). The
-starvers sit at gm/ID of about 10 here, where the plan asks for about 4.
+| stage current and node capacitance | white | starvers' 1/f (from 1 Hz) | bias lines | all | ring energy per 5 ns conversion | FOM |
+|---|---|---|---|---|---|---|
+| 0.5x (no added C; loop 10.9 ns) | 19.0 LSB | 22.2 LSB | 0.15 LSB | 29.2 LSB | 100.6 pJ | -150.4 dBc/Hz |
+| 1x (as drawn: I_N 6.9 uA, C_s 3.8 fF) | 9.6 LSB | 10.8 LSB | 0.11 LSB | 14.4 LSB | 88.9 pJ | -152.8 dBc/Hz |
+| 2x (+3.47 fF on s) | 6.3 LSB | 8.9 LSB | 0.08 LSB | 10.9 LSB | 100.3 pJ | -156.0 dBc/Hz |
+| 4x (+9.72 fF on s) | 4.1 LSB | 7.4 LSB | 0.06 LSB | 8.4 LSB | 123.3 pJ | -158.9 dBc/Hz |
+
+At 1x the jitter per edge is 3.2 ps rms (white) and a stage draws 27.4 fC a pass, of which node s
+takes about C_s VDD = 4.5 fC. The row asks for 2 LSB at 5 ns: the stage is about 7x off, as the
+first cut was. Findings for the next round:
+
+1. The starvers' own 1/f noise is still the largest part and falls slowest with current: a slow
+   error of one starver moves the same edge on every pass. 4x still leaves 7.4 LSB of it against
+   4.1 LSB white; only much more starver gate area cures it, or a short time since the two-point
+   calibration.
+2. The local RC's 50 kohm adds its thermal noise at the starver's gate: below the RC's corner (about
+   60 MHz) it is several times the starver's own white noise, and at 1x about a fifth of an N ramp's
+   white variance and a seventh of a P ramp's (read from the kept 1x spectra, nz_hfl.txt and
+   nz_hrl.txt).
+3. The bias lines' noise reaches every stage at once through its RC and cancels between the pulse's
+   two edges to about 0.1 LSB. A 1 % imbalance of the edges' sensitivities, assumed and not
+   simulated, would leave 0.27 LSB of their slow part.
+
+Not run: the slow and fast corners. The merge, the shrink element and the dac's own energy are not
+in these figures.
 
 ### Drift of a with VDD (typical)
 
@@ -194,44 +212,47 @@ See the section "a over supply" below: measured with the lsb bench at typical.
     from an assign and bits 1 to 9 from flops; the toggle clocks of bits 1 to 9 now come from a
     separate wire.
 
-37. **In the whole macro the pulse stops shrinking near 1.5 ns (open).** A 1 ns conversion at code 8
-    (build/dev smoke run of benches/macro.py's deck, typical, 2026-12-22, 700 ns): the PASS pulse
-    went 1.61, 1.54, 1.51, 1.49 ns and then held 1.49 to 1.52 ns for 70 passes at a 6.84 ns loop;
-    the pulse never dies, the watchdog never fires, and only the count of 320 would end the
-    conversion (with OVF). The same blocks without the rest of the macro (ring, shrink element, dac
-    and pass buffer, code 8 on the trial inputs, a 1.64 ns pulse injected through 50 ohm; build/dev
-    stall deck, typical, 2026-12-22) lost 26 to 31 ps a pass all the way down to 0.74 ns and the
-    pulse died there. So the stall comes from what the macro adds: the header on VDDA_SW, the
-    former's INJ driver, the ctrl's CLR, or the code written through LOAD instead of the trial code.
-    Checked since: the code reads back 8 on CODE and VBS sits at 0.472 V in the macro, so the LOAD
-    path is right; an 8.4 pF MIM on VDDA_SW cut the rail's ripple during the run from 17 mV
-    (1.182 to 1.199 V) to 5 mV and the pulse still held 1.49 to 1.53 ns for 57 passes (build/dev
-    smoke runs d8 and e8, typical, 2026-12-22), so the supply is not the cause. Feeding the pass
-    watchdog from its own VBN diode, so that its precharge could not kick the ring's VBN, left the
-    stall as it was (1.49 to 1.52 ns for 46 passes, run f8), so the watchdog is not the cause
-    either. The block deck with the macro's wire loads on the ring tap (3 fF) and on INJ (2 fF)
-    still lost 25 ps a pass and the pulse died at 0.73 ns (stall3f deck), so they are not the cause.
-    With CLK stopped 12 ns after the hit the stall stayed (PASS 1.497 to 1.505 ns for 40 passes,
-    run g8), so the CLK edges reaching the former are not the cause. Left to look at: the former's
-    own INJ driver in place of the bench source, the header on VDDA_SW, the levels of the ctrl's
-    CLR and RST through the co-simulation's bridges, and the bench's PMOS reference in place of an
-    ideal 10 uA; a net shrink near zero at code 8 in the macro would make any small width
-    dependence a stable width. The trim at typical was started on this circuit and
-    stopped after 40 minutes of its first round for this reason; trim/codes.csv holds no code.
-    Next: the shrink-curve bench of the next issue, pass by pass from 0.5 ns to 5.6 ns, in the
-    macro's own surroundings.
-
+37. **In the whole macro the pulse stopped shrinking near 1.5 ns.** A 1 ns conversion at code 8
+    (build/dev smoke run of benches/macro.py's deck, typical, 2026-12-22, 700 ns) held its PASS
+    pulse at 1.49 to 1.52 ns for 70 passes and never ended, while the ring, shrink element, dac and
+    pass buffer alone (build/dev stall deck, 5 ps largest step) lost 25 ps a pass down to 0.74 ns.
+    Two causes, found on 2026-12-22 (build/dev smoke runs g8_5p, g8_10p, v1 to v8 and block decks
+    stall50, st_10p, st_20p, st_tr1, st_tr3, b1, b2, all typical):
+    - The largest time step. The macro decks stepped at up to 50 ps (the print step); the block
+      deck at 5 ps. The block deck at 50 ps stalls the same way (1.39 to 1.40 ns for 45 passes), at
+      20 ps it loses 14 to 34 ps a pass, at 10 ps it matches the 5 ps run within 1 ps a pass.
+      Tightening the truncation-error tolerance instead (trtol 1 or 3 at 50 ps) still stalled. Fix:
+      every macro run now steps at 10 ps at most (benches/macro.py, `tmax`); the macro at 5 ps and
+      at 10 ps agree within 1 ps a pass. The three checks that this item listed before (an 8.4 pF
+      decap, the watchdog's own VBN, CLK stopped) all ran at 50 ps and proved nothing.
+    - The VDDA header's ripple. At 10 ps the macro's shrink swung between 9 and 37 ps a pass as the
+      width fell (v1), where the block deck keeps 20 to 27 ps. With the VDDA header replaced by a
+      short (v4, and v5 with both headers) the swing went back to the block deck's; an ideal
+      reference (v2), FIRED high at the pass buffer (b1) and the counter's bit 0 on PASS (b2)
+      changed nothing. The ring's edges draw their charge through the header's 20 um PMOS with
+      nothing behind it but wire, so VDDA_SW dips 10 to 15 mV at each edge and the pulse's trailing
+      edge meets the dips that its leading edge left. Fix: a 4 pF MIM reservoir on VDDA_SW in
+      cells/pdsw.spice (52 um square). With it the shrink goes 23, 24, 25, 24, 22, 18, 18, 22,
+      23 ps a pass from 1.7 ns down to 0.8 ns (v7); 2 pF still dipped to 16 ps (v6), 8.4 pF gave
+      19 to 24 ps (v3).
+    What is left is the ring's own dependence on width: 17.6 to 25 ps in the macro, 20.5 to 25.5 ps
+    in the block deck, against the plan's 2 % above W_lin. It is the shrink-curve bench's to
+    measure and the next ring's to cure.
 38. **Power-down current from the latched code (review finding R17, open).** The pd bench keeps EN
     low from power-up, so the dac's latches on VDDA settle in an arbitrary state, and a latched bit
     drives the selector on the unpowered VDDA_SW: 107.5 uA at typical with VDDA at 1.32 V and 24.6 uA
     at slow with 1.08 V, while fast now reads 0.46 to 0.52 uA (CI run of commit 84217fc, clean clone,
     2026-12-22). The isolation gate held by PD on VDDA is the next issue's.
 39. **The runt bench timed out at slow.** Seven copies of the new pass buffer (86 devices) and the
-    whole counter did not finish in 30 minutes at slow in CI, where it shares the cores (the same
-    deck took 13 minutes at fast). A second clean-clone run on a quiet machine had not finished it
-    after 52 minutes, against CI's two hours in all, so the bench keeps a short limit and its two
-    rows stand in signoff/pending until the pass buffer is cheaper to simulate or the deck is split
-    by copy.
+    whole counter did not finish in 30 minutes at slow in CI, nor in 52 minutes on a quiet machine.
+    Cause: not the transient but its operating point, which fell into gmin stepping at slow and
+    -40 C and was still there after 6 minutes (build/dev runt_slow2, 2026-12-22); 76 ns of
+    transient take 13.5 minutes of CPU there. Fix: the deck skips the operating point (uic) and
+    holds CLR high for its first 2 ns, which sets the flops and the pass buffers' width latches
+    before the first pulse at 3 ns. Slow: 0 bad copies, clean copy 16 (build/dev runt_uic, 807 s
+    of CPU); fast: met (`signoff sim signoff/gurtick.toml runt --corner fast`, 2026-12-22).
+40. **KLU.** With `.option klu` the macro run of item 37 (v8 against v7) took 909 s of CPU against
+    972 s and gave the same widths within 1 ps a pass; the macro decks use it.
 
 ## a over supply
 
