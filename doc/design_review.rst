@@ -147,8 +147,9 @@ the revised plan added R24 to R28.
      - macro runs voided by co-simulation time reversals, and too slow
      - F
      - counter bits 1 to 9 and the COUNT register inside the co-simulated ctrl, its clock stopped
-       while the ring runs; the largest time step cut to 50 ps; a run with a reversal is kept only
-       when RST was released, the code read back and DONE came
+       while the ring runs; the largest time step cut to 10 ps, below which the shrink per pass no
+       longer moves (design notes, item 37); a run with a reversal is kept only when RST was
+       released, the code read back and DONE came
      - benches/macro.py checks; typical bench in CI; open until a trim code is recorded
    * - R14
      - the ctrl's clock runs through the whole conversion
