@@ -14,6 +14,7 @@ Figures are printed as `name = value`; any failed run, missing event or unreadab
 """
 from __future__ import annotations
 
+import bisect
 import hashlib
 import os
 import shutil
@@ -246,8 +247,10 @@ def run_key(folder: Path) -> str:
         if line.lower().startswith(".include"):
             path = folder / line.split(None, 1)[1].strip()
             hasher.update(path.read_bytes())
+    # the logic by its sources and netlists: Icarus's compiled .vvp holds memory addresses and
+    # differs on every build of the same source
     for path in sorted((ROOT / "build/logic").glob("*")):
-        if path.is_file():
+        if path.is_file() and path.suffix in (".v", ".spice"):
             hasher.update(path.name.encode() + path.read_bytes())
     return hasher.hexdigest()
 
@@ -327,6 +330,11 @@ def figures_from_codes(results: dict[float, dict]) -> tuple[convert.Calibration,
     return cal, {i: convert.error_lsb(n, i, cal) for i, n in counts.items()}
 
 
+def interval_label(interval: float) -> str:
+    """A figure name's part for an interval: 0.3 ns is 0p3ns, as signoff reads no point in a name."""
+    return f"{interval * 1e9:g}ns".replace(".", "p")
+
+
 def bench_typical(corner: Corner) -> None:
     """Six conversions after two-point correction, the energy of the 5 ns one, and the logic's share."""
     code = record_code(corner)
@@ -338,10 +346,11 @@ def bench_typical(corner: Corner) -> None:
         e_ctrl = future_ctrl.result()
     cal, errors = figures_from_codes(results)
     for i in intervals:
-        print(f"count_{i * 1e9:g}ns = {results[i]['count']}")
-        print(f"passes_{i * 1e9:g}ns = {results[i]['passes']}")
-        print(f"err_{i * 1e9:g}ns_lsb = {errors[i]:.3f}")
-        print(f"cosim_reversals_{i * 1e9:g}ns = {results[i]['reversals']}")
+        label = interval_label(i)
+        print(f"count_{label} = {results[i]['count']}")
+        print(f"passes_{label} = {results[i]['passes']}")
+        print(f"err_{label}_lsb = {errors[i]:.3f}")
+        print(f"cosim_reversals_{label} = {results[i]['reversals']}")
     print(f"lsb_ps = {cal.a_s * 1e12:.3f}")
     print(f"trim_code = {code}")
     print(f"max_abserr_lsb = {max(abs(e) for e in errors.values()):.3f}")
@@ -358,7 +367,7 @@ def bench_conv(corner: Corner) -> None:
     cal, errors = figures_from_codes(results)
     counts = [results[i]["count"] for i in intervals]
     for i in intervals:
-        print(f"count_{i * 1e9:g}ns = {results[i]['count']}")
+        print(f"count_{interval_label(i)} = {results[i]['count']}")
     print(f"abserr_0p3_lsb = {abs(errors[0.3e-9]):.3f}")
     print(f"abserr_5_lsb = {abs(errors[LONGEST]):.3f}")
     print(f"min_code_step = {min(b - a for a, b in zip(counts, counts[1:]))}")
@@ -385,12 +394,11 @@ def integrate(w: waves.Waves, name: str, start: float, end: float) -> float:
     t, v = w.time, w[name]
     if not (t[0] <= start < end <= t[-1]):
         raise BenchError(f"window {start:g} to {end:g} s is not inside the run")
-    total = 0.0
-    for i in range(len(t) - 1):
-        a, b = max(t[i], start), min(t[i + 1], end)
-        if b > a:
-            total += (b - a) * (waves.value_at(w, name, a) + waves.value_at(w, name, b)) / 2
-    return total
+    # the run's own points inside the window, with the window's ends interpolated
+    first, last = bisect.bisect_right(t, start), bisect.bisect_left(t, end)
+    times = [start, *t[first:last], end]
+    values = [waves.value_at(w, name, start), *v[first:last], waves.value_at(w, name, end)]
+    return sum((times[k + 1] - times[k]) * (values[k] + values[k + 1]) / 2 for k in range(len(times) - 1))
 
 
 def bench_wake(corner: Corner) -> None:

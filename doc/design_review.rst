@@ -39,7 +39,8 @@ The first review worked cases through the plan before any circuit existed.
      - F
      - CLR clamps each ring stage's starved node to its resting level; bias first, CLR released
        after the 32-cycle wake
-     - row startup_low (wake bench); open: the wake bench needs a trim code (signoff/pending)
+     - row startup_low (wake bench): 0 passes at typical (2026-12-22); open at slow and fast,
+       which have no trim code yet (signoff/pending)
    * - R3
      - a narrow last pass corrupts a synchronous counter
      - F
@@ -66,7 +67,8 @@ The first review worked cases through the plan before any circuit existed.
      - R
      - trial codes reach the shrink leg through a selector that falls back to the latches; LOAD only
        on CODE_WR (TRIM_OK with the sequencer)
-     - row code_kept (wake bench, open); the disable and trim-error cases come with the sequencer
+     - row code_kept (wake bench): 0 codes changed at typical (2026-12-22), open at slow and fast;
+       the disable and trim-error cases come with the sequencer
    * - R8
      - ring noise does not fit its energy
      - R
@@ -76,7 +78,7 @@ The first review worked cases through the plan before any circuit existed.
      - logic energy priced ten times too low
      - R
      - ripple counter, clock-gated ctrl stopped while the ring runs (R14)
-     - typical bench prints logic_share_pct; open until a trim code is recorded
+     - typical bench prints logic_share_pct from its 5 ns conversion (README.md, results)
    * - R10
      - the trim range cannot absorb ring mismatch
      - R
@@ -135,9 +137,10 @@ the revised plan added R24 to R28.
      - F
      - new stage: one starved node finished by a bypass of the active starver, a kick dummy on each
        starver drain, a local RC on each stage's bias (doc/design-notes.md items 24 to 27)
-     - development runs of 2026-12-22: a stage pair within 0.2 ps from 0.9 to 3 ns with ideal bias;
-       82 to 86.5 ps a pass from 5.5 to 1.5 ns with the dac. Open: the shrink-curve bench and its
-       +-2 % row are the next issue's
+     - development runs of 2026-12-22: a stage pair within 0.2 ps from 0.9 to 3 ns with ideal bias.
+       Open: in the whole macro at code 5 the shrink is about 7 % larger below 2.6 ns, and the
+       typical bench reads 4.75 LSB at 0.3 ns (row function_typical, design notes item 42); the
+       shrink-curve bench (make shrink-curve) measures it; its +-2 % row is the next issue's
    * - R12
      - the loop's own shrink from mismatch exceeds the trim range
      - F
@@ -150,7 +153,8 @@ the revised plan added R24 to R28.
        while the ring runs; the largest time step cut to 10 ps, below which the shrink per pass no
        longer moves (design notes, item 37); a run with a reversal is kept only when RST was
        released, the code read back and DONE came
-     - benches/macro.py checks; typical bench in CI; open until a trim code is recorded
+     - benches/macro.py checks; typical bench at code 5: six conversions, 0 reversals (make
+       typical, 2026-12-22); the run's CPU time is R27's
    * - R14
      - the ctrl's clock runs through the whole conversion
      - R

@@ -6,6 +6,7 @@ missing vector, a garbled line or an event that did not happen; nothing returns 
 """
 from __future__ import annotations
 
+import bisect
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -75,12 +76,13 @@ def value_at(waves: Waves, name: str, when: float) -> float:
     t, v = waves.time, waves[name]
     if not t[0] <= when <= t[-1]:
         raise WaveError(f"{name} at {when:g} s: outside the run ({t[0]:g} to {t[-1]:g} s)")
-    for i in range(len(t) - 1):
-        if t[i] <= when <= t[i + 1]:
-            if t[i + 1] == t[i]:
-                return v[i + 1]
-            return v[i] + (v[i + 1] - v[i]) * (when - t[i]) / (t[i + 1] - t[i])
-    return v[-1]
+    if len(t) < 2:
+        return v[-1]
+    # the first segment that holds the time; the run's time points never decrease
+    i = max(bisect.bisect_left(t, when) - 1, 0)
+    if t[i + 1] == t[i]:
+        return v[i + 1]
+    return v[i] + (v[i + 1] - v[i]) * (when - t[i]) / (t[i + 1] - t[i])
 
 
 def bits_at(waves: Waves, names: list[str], when: float, supply: float) -> int:

@@ -107,3 +107,44 @@ def test_register_bit_between_levels_fails():
     w.vectors["count3"] = [0.0, 0.35]
     with pytest.raises(waves.WaveError):
         macro.register_at_done(w, 4.9e-9, 1.2)
+
+
+def keyed_run(tmp_path, header="* models\n", vvp=b"S_0x5566"):
+    folder = tmp_path / "run"
+    folder.mkdir(exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    (folder / "run.sp").write_text("* deck\n.include header.spice\n.end\n")
+    logic = tmp_path / "build/logic"
+    logic.mkdir(parents=True, exist_ok=True)
+    (logic / "gurtick_ctrl_cosim.v").write_text("module m; endmodule\n")
+    (logic / "gurtick_ctrl.vvp").write_bytes(vvp)
+    return folder
+
+
+def test_run_key_follows_included_files(tmp_path, monkeypatch):
+    monkeypatch.setattr(macro, "ROOT", tmp_path)
+    key = macro.run_key(keyed_run(tmp_path))
+    assert macro.run_key(keyed_run(tmp_path)) == key
+    assert macro.run_key(keyed_run(tmp_path, header="* other models\n")) != key
+
+
+def test_run_key_ignores_a_rebuilt_vvp(tmp_path, monkeypatch):
+    monkeypatch.setattr(macro, "ROOT", tmp_path)
+    key = macro.run_key(keyed_run(tmp_path))
+    assert macro.run_key(keyed_run(tmp_path, vvp=b"S_0x7f01")) == key
+    (tmp_path / "build/logic/gurtick_ctrl_cosim.v").write_text("module m2; endmodule\n")
+    assert macro.run_key(tmp_path / "run") != key
+
+
+def test_run_key_of_a_missing_include_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(macro, "ROOT", tmp_path)
+    folder = keyed_run(tmp_path)
+    (folder / "header.spice").unlink()
+    with pytest.raises(FileNotFoundError):
+        macro.run_key(folder)
+
+
+def test_interval_label_has_no_point():
+    assert macro.interval_label(0.3e-9) == "0p3ns"
+    assert macro.interval_label(4.8e-9) == "4p8ns"
+    assert macro.interval_label(2e-9) == "2ns"

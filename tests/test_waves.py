@@ -59,3 +59,12 @@ def test_missing_or_garbled_input_fails(tmp_path):
         w["c"]
     with pytest.raises(waves.WaveError):
         waves.first_after([1.0, 2.0], 3.0, "DONE")
+
+
+def test_value_at_on_a_step_and_a_repeated_time():
+    w = waves.Waves([0.0, 1e-9, 1e-9, 2e-9, 3e-9], {"a": [0.0, 0.0, 1.2, 1.2, 0.6]})
+    assert waves.value_at(w, "a", 0.5e-9) == pytest.approx(0.0)
+    assert waves.value_at(w, "a", 1e-9) == pytest.approx(0.0)   # the first segment that holds it
+    assert waves.value_at(w, "a", 2.5e-9) == pytest.approx(0.9)
+    assert waves.value_at(w, "a", 3e-9) == pytest.approx(0.6)
+    assert waves.value_at(w, "a", 0.0) == pytest.approx(0.0)

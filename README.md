@@ -8,8 +8,8 @@ the pulse vanishes. T = n a + Toffset, with a and Toffset from a two-point corre
 2 ns pulses (`gurtick/convert.py`). Devices are sg13_lv at 1.2 V (1.08 to 1.32 V, -40 to 105 C).
 The system clock CLK has a period of 3.5 to 4.7 ns.
 
-This is a first cut: every block exists on transistors, but most rows of the specification are not
-met yet. signoff/pending lists each one with its figure and reason.
+This is a first cut: every block exists on transistors and the macro converts at typical, but most
+rows of the specification are not met yet. signoff/pending lists each one with its figure and reason.
 
 ## Block diagram
 
@@ -46,7 +46,11 @@ signoff/pending.
 
 | figure | value | limit | run | from |
 |---|---|---|---|---|
-| LSB a, function, error, wake, energy rows | not measured: no trim code is recorded for this circuit; in the whole macro the pulse stops shrinking near 1.5 ns and never dies (doc/design-notes.md item 37) | see the specification | the macro benches stop at their start (signoff/pending) | - |
+| trim code and LSB a at typical | code 5, a = 26.667 ps (N = 142 at 4 ns, N' = 67 at 2 ns) | 20 to 30 ps | `make trim CORNER=typical` (2026-12-22); slow and fast not run | schematic |
+| conversion error at typical, two-point correction from 4 and 2 ns | +4.75 / +2.5 / 0 / -1.5 / 0 / 0 LSB at 0.3 / 1 / 2 / 3 / 4 / 4.8 ns (counts 8, 32, 67, 103, 142, 172); unmet below 2 ns, the shrink is about 7 % larger at narrow widths (doc/design-notes.md item 42) | 1.5 LSB | `make typical` (2026-12-22) | schematic and kit-cell transistors |
+| energy of a 4.8 ns conversion at typical | 142.27 pJ: VDDA 104.85, counter front 12.37, ctrl 10.35, reference 14.70; logic share 16 % | 400 pJ | `make typical` (2026-12-22) | schematic and kit-cell transistors |
+| conversion time of a 4.8 ns interval, loop delay | 1.222 us, 6.976 ns at code 5 | 3 us at slow (stretch), >= 5.5 ns | `make typical` (2026-12-22) | schematic |
+| enable to a valid conversion, idle passes, code kept | 151.1 ns, 0 passes, 0 codes changed at typical; slow and fast have no trim code yet | 200 ns, 0, 0 | `signoff sim signoff/gurtick.toml wake --corner typical` (2026-12-22) | schematic and kit-cell transistors |
 | ring shrink per pass against width | 17.6 to 25 ps a pass from 1.7 to 0.8 ns at code 8 in the whole macro, 20.5 to 25.5 ps for ring, shrink, dac and pass buffer alone; a stage pair within 0.2 ps from 0.9 to 3 ns with ideal bias | +-2 % of a (project row, next issue) | development decks in build/dev, typical, 10 ps largest step, 2026-12-22 (doc/design-notes.md items 24 to 27 and 37) | schematic |
 | pass buffer and watchdog | narrowest PASS 0.65 / 0.91 / 0.57 ns; last pass to DONE_RAW 10.8 / 13.0 / 8.8 ns (typical / slow / fast) | project rows | `signoff sim signoff/gurtick.toml passbuf --corner typical,slow,fast` (2026-12-22) | schematic |
 | former T0 (INJ width minus interval) | 0.638 to 0.640 ns typical, 0.61 to 0.74 ns over the corners | project row 0.5 to 0.8 ns | `signoff sim signoff/gurtick.toml former --corner typical,slow,fast` (2026-12-21) | schematic |
@@ -58,7 +62,6 @@ signoff/pending.
 | ctrl energy in a 21-pass conversion | 10.35 pJ | (20 pJ budget of the ctrl) | `benches/ctrl_energy.sp` through `macro.ctrl_energy_per_conversion`, typical (2026-12-22) | kit-cell transistors |
 | rms noise at 5 ns | 14.4 LSB (estimate from .noise, this ring stage: 9.6 white, 10.8 starvers' 1/f) | 2 LSB (model row) | `make noise` (typical, 2026-12-22) | schematic, .noise estimate |
 | a over supply at code 16 | 16.0 / 17.6 / 19.0 ps at 1.08 / 1.2 / 1.32 V | 20 to 30 ps at the trimmed code | development decks (build/dev, typical, 2026-12-22; doc/design-notes.md, a over supply) | schematic |
-| loop delay | 6.9 ns (ring with ideal bias); 6.84 ns in the whole macro at code 8 | >= 5.5 ns | development decks (build/dev, typical, 2026-12-22; not a sign-off bench) | schematic |
 
 CI (`.ci/run` on a clean clone, 8 cores, 2026-12-22): commit 84217fc took 32 minutes and ended
 SIGNOFF FAIL only on the runt bench's time-out at slow; its two rows now stand in signoff/pending.
@@ -67,8 +70,8 @@ SIGNOFF FAIL only on the runt bench's time-out at slow; its two rows now stand i
 
 - `make typical`: builds the logic and runs the whole macro at the typical corner (six intervals from
   0.3 to 4.8 ns after two-point correction), the main job. It reads the typical trim code from
-  trim/codes.csv (`make trim CORNER=typical`), which this first cut has not recorded yet, and stops
-  with a message saying so until it is there.
+  trim/codes.csv (`make trim CORNER=typical`) and stops with a message when the record is missing
+  or was made on other netlists.
 - `make test`: the test command: pytest, then `signoff run` on every configuration in signoff/.
 
 Other targets: `make trim CORNER=typical|slow|fast` (the trim search on transistors, recorded in
