@@ -6,13 +6,14 @@
 # make tables     gm/ID and delay tables of the sg13_lv devices (tables/)
 # make noise      jitter estimate of a ring stage from .noise, and the noise-energy trade
 # make lsb, make conv   the long benches (several core-hours), not run in CI
+# make shrink-curve CORNER=typical|slow|fast   shrink per pass against width at codes 0, 5, 16, 31, not run in CI
 SHELL := /bin/bash
 PYTHON ?= python3
 CORNER ?= typical
 CORNERS ?= typical,slow,fast
 COMMA := ,
 
-.PHONY: all logic test pytest signoff typical trim lsb conv tables noise model layout clean
+.PHONY: all logic test pytest signoff typical trim lsb conv shrink-curve tables noise model layout clean
 
 all: logic
 
@@ -35,6 +36,9 @@ typical: logic
 
 trim: logic
 	signoff sim signoff/gurtick.toml trim --corner $(CORNER) --out build/signoff/trim-$(subst $(COMMA),-,$(CORNER))
+
+shrink-curve:
+	signoff sim signoff/gurtick.toml shrink_curve --corner $(CORNER) --out build/signoff/shrink-curve-$(CORNER)
 
 tables:
 	$(PYTHON) tools/tables.py

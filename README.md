@@ -51,7 +51,7 @@ signoff/pending.
 | energy of a 4.8 ns conversion at typical | 142.27 pJ: VDDA 104.85, counter front 12.37, ctrl 10.35, reference 14.70; logic share 16 % | 400 pJ | `make typical` (2026-12-22) | schematic and kit-cell transistors |
 | conversion time of a 4.8 ns interval, loop delay | 1.222 us, 6.976 ns at code 5 | 3 us at slow (stretch), >= 5.5 ns | `make typical` (2026-12-22) | schematic |
 | enable to a valid conversion, idle passes, code kept | 151.1 ns, 0 passes, 0 codes changed at typical; slow and fast have no trim code yet | 200 ns, 0, 0 | `signoff sim signoff/gurtick.toml wake --corner typical` (2026-12-22) | schematic and kit-cell transistors |
-| ring shrink per pass against width | 17.6 to 25 ps a pass from 1.7 to 0.8 ns at code 8 in the whole macro, 20.5 to 25.5 ps for ring, shrink, dac and pass buffer alone; a stage pair within 0.2 ps from 0.9 to 3 ns with ideal bias | +-2 % of a (project row, next issue) | development decks in build/dev, typical, 10 ps largest step, 2026-12-22 (doc/design-notes.md items 24 to 27 and 37) | schematic |
+| ring shrink per pass against width | code 5: 24.3, 28.3, 26.3, 29.0, 29.2, 24.6, 24.3 ps a pass at 1.2, 1.7, 2.3, 3, 3.8, 4.6, 5.64 ns (spread 18.6 %); codes 0, 16, 31 spread 16.3, 30.3, 90.2 % over 1.2 to 5.64 ns; pulses of 0.8 ns die at codes 0 and 5, 0.5 ns at every code | +-2 % of a (project row, next issue) | `make shrink-curve CORNER=typical` (2026-12-22) | schematic |
 | pass buffer and watchdog | narrowest PASS 0.65 / 0.91 / 0.57 ns; last pass to DONE_RAW 10.8 / 13.0 / 8.8 ns (typical / slow / fast) | project rows | `signoff sim signoff/gurtick.toml passbuf --corner typical,slow,fast` (2026-12-22) | schematic |
 | former T0 (INJ width minus interval) | 0.638 to 0.640 ns typical, 0.61 to 0.74 ns over the corners | project row 0.5 to 0.8 ns | `signoff sim signoff/gurtick.toml former --corner typical,slow,fast` (2026-12-21) | schematic |
 | former dead zone | 0.20 to 0.25 ns at every corner, no runt in the sweep | project rows 0.12 to 0.28 ns, 0 runts | `signoff sim signoff/gurtick.toml deadzone --corner typical,slow,fast` (2026-12-21) | schematic |
@@ -75,7 +75,8 @@ SIGNOFF FAIL only on the runt bench's time-out at slow; its two rows now stand i
 - `make test`: the test command: pytest, then `signoff run` on every configuration in signoff/.
 
 Other targets: `make trim CORNER=typical|slow|fast` (the trim search on transistors, recorded in
-trim/codes.csv), `make tables` (gm/ID and delay tables in tables/), `make noise` (the ring's jitter
+trim/codes.csv), `make shrink-curve CORNER=...` (ring, shrink element, dac and pass buffer fed single
+pulses of 0.5 to 5.64 ns: the shrink per pass against width at codes 0, 5, 16 and 31), `make tables` (gm/ID and delay tables in tables/), `make noise` (the ring's jitter
 estimate and the noise-energy trade), `make logic` (synthesis into build/logic/).
 
 ## Tools the project needs
