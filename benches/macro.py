@@ -202,11 +202,9 @@ class Run:
             for name in ("waves.txt", "run.log"):
                 (folder / name).unlink(missing_ok=True)
                 os.link(kept / name, folder / name)
-            returncode = 0
+            returncode, fresh = 0, False
         else:
-            returncode = self.simulate(folder)
-            if returncode == 0:
-                store_run(folder)
+            returncode, fresh = self.simulate(folder), True
         text = (folder / "run.log").read_text(errors="replace")
         # A time reversal of the co-simulation is not a failure by itself: an output emitted inside
         # the abandoned step may be lost, so conversion() checks every output the run depends on
@@ -217,6 +215,11 @@ class Run:
                or "timestep too small" in line.lower()]
         if returncode != 0 or bad:
             raise BenchError(f"ngspice failed in {folder}: {bad[:2] or 'exit ' + str(returncode)}")
+        if not (folder / "waves.txt").is_file():
+            raise BenchError(f"ngspice wrote no waves.txt in {folder}")
+        if fresh:
+            # only a run that passed the checks above is kept for reuse
+            store_run(folder)
         return waves.read(folder / "waves.txt", self.names)
 
     def simulate(self, folder: Path) -> int:

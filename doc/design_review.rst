@@ -56,7 +56,8 @@ The first review worked cases through the plan before any circuit existed.
      - a header leaks when one rail is 0.24 V above the other
      - R
      - each header's gate driven from its own rail behind a level shifter
-     - row pd_current at both rail splits; open (unmet at fast, signoff/pending)
+     - row pd_current at both rail splits: met at fast; open at typical and slow (R17 and the
+       slow operating point, signoff/pending)
    * - R6
      - the former's edge choice at the 5 ns end
      - F
@@ -226,7 +227,8 @@ the revised plan added R24 to R28.
      - CI cannot run the locked rows in two hours
      - R
      - next issue (shrink-curve lsb bench, 0.5 s of CPU per ns)
-     - open
+     - open: CI on a clean clone took 45 minutes (commit a408502, 2026-12-22) with the lsb and
+       conv benches outside it; a macro run at the 10 ps step costs about 1.2 s of CPU per ns
    * - R28
      - co-simulated counter bits can be lost
      - F

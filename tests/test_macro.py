@@ -148,3 +148,33 @@ def test_interval_label_has_no_point():
     assert macro.interval_label(0.3e-9) == "0p3ns"
     assert macro.interval_label(4.8e-9) == "4p8ns"
     assert macro.interval_label(2e-9) == "2ns"
+
+
+def failing_run(tmp_path, monkeypatch, log_text):
+    monkeypatch.setattr(macro, "ROOT", tmp_path)
+    monkeypatch.setattr(macro, "RUN_STORE", tmp_path / "build/runs")
+    (tmp_path / "build/logic").mkdir(parents=True)
+    corner = macro.Corner("slow", 1.08, 1.08, -40.0, Path("h"), Path("n"), tmp_path / "corner")
+    run = macro.Run("pd", corner, 5)
+    monkeypatch.setattr(macro.Run, "deck", lambda self: "* deck\n.end\n")
+
+    def simulate(self, folder):
+        (folder / "run.log").write_text(log_text)
+        return 0
+
+    monkeypatch.setattr(macro.Run, "simulate", simulate)
+    return run
+
+
+def test_run_with_a_failed_operating_point_fails_and_is_not_kept(tmp_path, monkeypatch):
+    run = failing_run(tmp_path, monkeypatch, "Error: Transient op failed, timestep too small\n")
+    with pytest.raises(macro.BenchError, match="ngspice failed"):
+        run.run()
+    assert not any((tmp_path / "build/runs").glob("*"))
+
+
+def test_run_without_waves_fails_and_is_not_kept(tmp_path, monkeypatch):
+    run = failing_run(tmp_path, monkeypatch, "Circuit: * deck\n")
+    with pytest.raises(macro.BenchError, match="no waves.txt"):
+        run.run()
+    assert not any((tmp_path / "build/runs").glob("*"))

@@ -55,16 +55,17 @@ signoff/pending.
 | pass buffer and watchdog | narrowest PASS 0.65 / 0.91 / 0.57 ns; last pass to DONE_RAW 10.8 / 13.0 / 8.8 ns (typical / slow / fast) | project rows | `signoff sim signoff/gurtick.toml passbuf --corner typical,slow,fast` (2026-12-22) | schematic |
 | former T0 (INJ width minus interval) | 0.638 to 0.640 ns typical, 0.61 to 0.74 ns over the corners | project row 0.5 to 0.8 ns | `signoff sim signoff/gurtick.toml former --corner typical,slow,fast` (2026-12-21) | schematic |
 | former dead zone | 0.20 to 0.25 ns at every corner, no runt in the sweep | project rows 0.12 to 0.28 ns, 0 runts | `signoff sim signoff/gurtick.toml deadzone --corner typical,slow,fast` (2026-12-21) | schematic |
-| runt into the counter (R3) | count moves by 0 or 1 in every case at fast; at slow the deck does not finish within its CI limit (signoff/pending) | 0 bad copies | `signoff sim signoff/gurtick.toml runt --corner fast` (2026-12-22) | schematic and kit-cell transistors |
-| power-down current | fast 105 C: 0.46 / 0.52 uA with VDDA at 1.08 / 1.32 V; typical with VDDA at 1.32 V: 107.5 uA and slow with 1.08 V: 24.6 uA (unmet, latched code sneak path); slow with 1.32 V does not simulate | 2 uA | CI run on a clean clone, commit 84217fc (2026-12-22) | schematic and kit-cell transistors |
+| runt into the counter (R3) | count moves by 0 or 1 in every case at slow and fast | 0 bad copies | CI run on a clean clone, commit a408502 (2026-12-22) | schematic and kit-cell transistors |
+| power-down current | fast 105 C: 0.47 / 0.51 uA with VDDA at 1.08 / 1.32 V; typical: 0.005 uA at 1.08 V and 70.1 uA at 1.32 V (unmet, latched code sneak path); slow does not simulate at either supply (operating point) | 2 uA | CI run on a clean clone, commit a408502 (2026-12-22) | schematic and kit-cell transistors |
 | logic bench and reset test | 0 failures, 0 unknown outputs, 7 gated clock edges a conversion | 0, 0, at most 8 | `python3 benches/logic/run.py` (2026-12-22) | RTL and synthesised netlist in Icarus |
 | logic flow | 0 route violations; setup slack 0.263 / 1.489 ns, hold slack 0.285 / 0.091 ns (slow / fast, 5 % derate, 3.5 ns CLK) | 0, >= 0 | `python3 benches/flow/run.py` (2026-12-22) | routed layout of the logic |
 | ctrl energy in a 21-pass conversion | 10.35 pJ | (20 pJ budget of the ctrl) | `benches/ctrl_energy.sp` through `macro.ctrl_energy_per_conversion`, typical (2026-12-22) | kit-cell transistors |
 | rms noise at 5 ns | 14.4 LSB (estimate from .noise, this ring stage: 9.6 white, 10.8 starvers' 1/f) | 2 LSB (model row) | `make noise` (typical, 2026-12-22) | schematic, .noise estimate |
 | a over supply at code 16 | 16.0 / 17.6 / 19.0 ps at 1.08 / 1.2 / 1.32 V | 20 to 30 ps at the trimmed code | development decks (build/dev, typical, 2026-12-22; doc/design-notes.md, a over supply) | schematic |
 
-CI (`.ci/run` on a clean clone, 8 cores, 2026-12-22): commit 84217fc took 32 minutes and ended
-SIGNOFF FAIL only on the runt bench's time-out at slow; its two rows now stand in signoff/pending.
+CI (`.ci/run` on a clean clone, 8 cores, 2026-12-22): commit a408502 took 45 minutes (230 minutes
+of CPU) and ended SIGNOFF OPEN for every configuration; the typical bench's 4.8 ns conversion sets
+the length.
 
 ## Commands
 

@@ -288,6 +288,36 @@ See the section "a over supply" below: measured with the lsb bench at typical.
     VDDA_SW reservoir and the stage itself sets the slope, then a fix, a new trim and the typical
     bench again.
 
+    The shrink-curve bench (`make shrink-curve CORNER=typical`, 2026-12-22) shows the same shape
+    on single pulses at code 5: 24.3, 28.3, 26.3, 29.0, 29.2, 24.6 and 24.3 ps a pass at 1.2, 1.7,
+    2.3, 3, 3.8, 4.6 and 5.64 ns. It takes three steps a width, which scatter by 2 to 3 ps, so its
+    spread (18.6 %) overstates the shape; ten or more passes a width are needed to resolve 2 %.
+    Two changes to the stage's local bias RC were tried on that bench's code-5 deck, not on the
+    macro (build/dev r11 v0 to v2, typical, 2026-12-22), with the stage-5 and stage-6 bias nodes
+    saved. As drawn (v0) each stage's local node swings 25 mV (N) and 37 mV (P, against VDDA_SW)
+    peak to peak with its own edges and relaxes with the 2.5 ns RC, VDDA_SW swings 18 mV and the
+    shared VBP 15 mV against VDDA_SW:
+
+    | deck | change | shrink per pass at 1.2 / 1.7 / 2.3 / 3 / 3.8 / 4.6 / 5.64 ns | loop |
+    |---|---|---|---|
+    | v0 | as drawn | 24.3 / 28.3 / 26.2 / 29.0 / 29.2 / 24.6 / 24.3 ps | 6.98 ns |
+    | v1 | local R 50 kohm to 500 ohm | 51.9 / -3.4 / 69.3 / 2.6 / 20.3 / 46.4 / 18.6 ps | 7.49 ns |
+    | v2 | local capacitors 4x (w = 8 um) | 24.2 / 30.2 / 27.3 / 28.2 / 27.5 / 29.7 / 30.5 ps | 7.43 ns |
+
+    Without the local R every stage sees the shared lines' kicks and the shrink loses all order
+    (v1), so the RC stays. Four times the local capacitance cuts the local swing to 6 mV (N) and
+    13 mV (P) but not the shape, which moves to the wide end; VBP still swings 20 mV against
+    VDDA_SW there. What is left to try: VBP decoupled to VDDA_SW so that the P starvers' gate
+    voltage follows the supply's dips, and a stiffer VDDA_SW.
+43. **Power-down at slow no longer simulates at either supply.** The pd bench's operating point
+    now fails at slow with VDDA at 1.08 V as well as at 1.32 V ("Transient op failed, timestep too
+    small"; CI run of commit a408502 on a clean clone, 2026-12-22), where commit 84217fc gave
+    24.6 uA at 1.08 V. The pd run changed since then by the 4 pF VDDA_SW reservoir (item 37), KLU
+    (item 40) and its largest time step; which of them moved the operating point was not run
+    separately. The bench then also crashed while keeping the failed run for reuse;
+    benches/macro.py now checks a run before it keeps it. The ramped power-up that the next issue
+    gives the pd bench (review finding R17) replaces this operating point.
+
 ## a over supply
 
 Ring, shrink element, dac and pass buffer of this round at typical, code 16 on the trial inputs,
