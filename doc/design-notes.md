@@ -303,12 +303,23 @@ See the section "a over supply" below: measured with the lsb bench at typical.
     | v0 | as drawn | 24.3 / 28.3 / 26.2 / 29.0 / 29.2 / 24.6 / 24.3 ps | 6.98 ns |
     | v1 | local R 50 kohm to 500 ohm | 51.9 / -3.4 / 69.3 / 2.6 / 20.3 / 46.4 / 18.6 ps | 7.49 ns |
     | v2 | local capacitors 4x (w = 8 um) | 24.2 / 30.2 / 27.3 / 28.2 / 27.5 / 29.7 / 30.5 ps | 7.43 ns |
+    | v3 | the dac's 600 fF VBP capacitor to VDDA_SW, not VSS | 23.2 / 27.3 / 24.6 / 28.1 / 27.9 / 22.7 / 22.4 ps | 6.97 ns |
+    | v4 | v2 and v3 together | 36.8 / 34.6 / 30.6 / 29.3 / 27.6 / 30.1 / 29.7 ps | 7.54 ns |
 
     Without the local R every stage sees the shared lines' kicks and the shrink loses all order
     (v1), so the RC stays. Four times the local capacitance cuts the local swing to 6 mV (N) and
     13 mV (P) but not the shape, which moves to the wide end; VBP still swings 20 mV against
-    VDDA_SW there. What is left to try: VBP decoupled to VDDA_SW so that the P starvers' gate
-    voltage follows the supply's dips, and a stiffer VDDA_SW.
+    VDDA_SW there. With VBP's capacitor to VDDA_SW (v3) VBP follows the supply within 1.7 mV, and
+    the shape stays that of v0: the supply's dips are not the cause. v4 is not a fair case: VBP
+    was still 90 mV from its level at the first pulses (the slow wake of item 5).
+
+    In v0 and v3 the shrink is nearly the same at W and at T - W (T the 7 ns loop): 24.3 at 1.2
+    and 5.64 ns, 29.0 and 29.2 at 3 and 3.8 ns. That is what a stage's local node gives when each
+    edge leaves a kick that decays with the 2.5 ns RC: an edge meets the other edge's residue
+    from W or T - W before. The next round should either remove the net charge that an edge
+    leaves on the local node (find which device leaves it: the starver's gate capacitance changing
+    with its region, or the bypass) or make the RC short against 0.8 ns with a stiffer shared line
+    behind it (v1 shows the shared lines as they are cannot take that).
 43. **Power-down at slow no longer simulates at either supply.** The pd bench's operating point
     now fails at slow with VDDA at 1.08 V as well as at 1.32 V ("Transient op failed, timestep too
     small"; CI run of commit a408502 on a clean clone, 2026-12-22), where commit 84217fc gave
