@@ -292,8 +292,8 @@ See the section "a over supply" below: measured with the lsb bench at typical.
     on single pulses at code 5: 24.3, 28.3, 26.3, 29.0, 29.2, 24.6 and 24.3 ps a pass at 1.2, 1.7,
     2.3, 3, 3.8, 4.6 and 5.64 ns. It takes three steps a width, which scatter by 2 to 3 ps, so its
     spread (18.6 %) overstates the shape; ten or more passes a width are needed to resolve 2 %.
-    Two changes to the stage's local bias RC were tried on that bench's code-5 deck, not on the
-    macro (build/dev r11 v0 to v2, typical, 2026-12-22), with the stage-5 and stage-6 bias nodes
+    Changes to the stage's local bias RC and the dac's capacitors were tried on that bench's
+    code-5 deck, not on the macro (build/dev r11 v0 to v6, typical, 2026-12-22), with the stage-5 and stage-6 bias nodes
     saved. As drawn (v0) each stage's local node swings 25 mV (N) and 37 mV (P, against VDDA_SW)
     peak to peak with its own edges and relaxes with the 2.5 ns RC, VDDA_SW swings 18 mV and the
     shared VBP 15 mV against VDDA_SW:
@@ -305,6 +305,8 @@ See the section "a over supply" below: measured with the lsb bench at typical.
     | v2 | local capacitors 4x (w = 8 um) | 24.2 / 30.2 / 27.3 / 28.2 / 27.5 / 29.7 / 30.5 ps | 7.43 ns |
     | v3 | the dac's 600 fF VBP capacitor to VDDA_SW, not VSS | 23.2 / 27.3 / 24.6 / 28.1 / 27.9 / 22.7 / 22.4 ps | 6.97 ns |
     | v4 | v2 and v3 together | 36.8 / 34.6 / 30.6 / 29.3 / 27.6 / 30.1 / 29.7 ps | 7.54 ns |
+    | v5 | local R 5 kohm (0.25 ns) | 37.1 / 27.0 / 32.1 / 28.8 / 28.4 / 31.5 / 29.5 ps | 7.12 ns |
+    | v6 | v5 with the dac's VBN and VBP capacitors 10x (3.8 and 6 pF) | 37.9 / 32.8 / 30.8 / 30.5 / 32.8 / 30.4 / 27.2 ps | 7.12 ns |
 
     Without the local R every stage sees the shared lines' kicks and the shrink loses all order
     (v1), so the RC stays. Four times the local capacitance cuts the local swing to 6 mV (N) and
@@ -316,10 +318,13 @@ See the section "a over supply" below: measured with the lsb bench at typical.
     In v0 and v3 the shrink is nearly the same at W and at T - W (T the 7 ns loop): 24.3 at 1.2
     and 5.64 ns, 29.0 and 29.2 at 3 and 3.8 ns. That is what a stage's local node gives when each
     edge leaves a kick that decays with the 2.5 ns RC: an edge meets the other edge's residue
-    from W or T - W before. The next round should either remove the net charge that an edge
-    leaves on the local node (find which device leaves it: the starver's gate capacitance changing
-    with its region, or the bypass) or make the RC short against 0.8 ns with a stiffer shared line
-    behind it (v1 shows the shared lines as they are cannot take that).
+    from W or T - W before. In v0 at 3 ns, stage 5's local VBN rises 17 mV during its own (N)
+    edge, is left 2.4 mV low after it and recovers over about 3 ns; the stage's P edge 3 ns later
+    moves it by 1 to 2 mV, and its local VBP moves about 1.5 mV at the N edge. A shorter RC (v5),
+    even with ten times the shared capacitance (v6), gives no flatter curve. The next round should
+    remove the charge that one edge leaves on the other starver's local node (the bypass turning
+    off and the kick dummies move the idle starver's drain) and measure with ten or more passes a
+    width.
 43. **Power-down at slow no longer simulates at either supply.** The pd bench's operating point
     now fails at slow with VDDA at 1.08 V as well as at 1.32 V ("Transient op failed, timestep too
     small"; CI run of commit a408502 on a clean clone, 2026-12-22), where commit 84217fc gave
