@@ -227,7 +227,7 @@ the revised plan added R24 to R28.
      - CI cannot run the locked rows in two hours
      - R
      - next issue (shrink-curve lsb bench, 0.5 s of CPU per ns)
-     - open: CI on a clean clone took 45 minutes (commit a408502, 2026-12-22) with the lsb and
+     - open: CI on a clean clone took 38 minutes (commit b1f60a9, 2026-12-22) with the lsb and
        conv benches outside it; a macro run at the 10 ps step costs about 1.2 s of CPU per ns
    * - R28
      - co-simulated counter bits can be lost

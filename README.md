@@ -63,7 +63,7 @@ signoff/pending.
 | rms noise at 5 ns | 14.4 LSB (estimate from .noise, this ring stage: 9.6 white, 10.8 starvers' 1/f) | 2 LSB (model row) | `make noise` (typical, 2026-12-22) | schematic, .noise estimate |
 | a over supply at code 16 | 16.0 / 17.6 / 19.0 ps at 1.08 / 1.2 / 1.32 V | 20 to 30 ps at the trimmed code | development decks (build/dev, typical, 2026-12-22; doc/design-notes.md, a over supply) | schematic |
 
-CI (`.ci/run` on a clean clone, 8 cores, 2026-12-22): commit a408502 took 45 minutes (230 minutes
+CI (`.ci/run` on a clean clone, 8 cores, 2026-12-22): commit b1f60a9 took 38 minutes (213 minutes
 of CPU) and ended SIGNOFF OPEN for every configuration; the typical bench's 4.8 ns conversion sets
 the length.
 
