@@ -139,9 +139,13 @@ the revised plan added R24 to R28.
      - new stage: one starved node finished by a bypass of the active starver, a kick dummy on each
        starver drain, a local RC on each stage's bias (doc/design-notes.md items 24 to 27)
      - development runs of 2026-12-22: a stage pair within 0.2 ps from 0.9 to 3 ns with ideal bias.
-       Open: in the whole macro at code 5 the shrink is about 7 % larger below 2.6 ns, and the
-       typical bench reads 4.75 LSB at 0.3 ns (row function_typical, design notes item 42); the
-       shrink-curve bench (make shrink-curve) measures it; its +-2 % row is the next issue's
+       The whole macro at code 5 then read 4.75 LSB at 0.3 ns (design notes item 42). Two causes
+       found in ring-and-shrink decks with ideal bias (design notes item 44): the local RC's
+       residue, met by the stage's other edge, and the odd stages' shared clamp line. A fix, a
+       buffer on each clamp gate and an 8.6 ns local RC, gives 2 to 5 ns within 26.1 to 26.7 ps a
+       pass there and -1.95 LSB at 0.3 ns in the macro at code 5; it is not yet adopted (its trim
+       and wake margin are open, item 44). Open: row function_typical; the shrink-curve bench's
+       +-2 % row is the next issue's
    * - R12
      - the loop's own shrink from mismatch exceeds the trim range
      - F
