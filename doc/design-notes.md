@@ -339,26 +339,27 @@ See the section "a over supply" below: measured with the lsb bench at typical.
     (build/dev r12: ideal VBN 0.424 V, VBP 0.649 V and VBS 0.459 V, the levels of the macro at code
     5; an ideal 1.2 V supply; one pulse injected, 14 laps, 2 ps largest step; typical, 2026-12-22),
     one run at each of 1.0 to 6.0 ns. The shrink per pass is the slope of the lap widths; the error
-    is found by integrating the measured shrink curve from 1.1 ns up to each interval plus a 0.75 ns
-    stretch (the former's at typical), then applying the correction from 2 and 4 ns. The ring as
-    drawn (v0) gives +4.7 LSB at 0.3 ns, the typical bench's +4.75: the cause lies in the ring, not
-    in the dac, the supply or the logic.
+    is found by integrating the measured shrink curve from 1.1 ns up to each interval plus a 0.62 ns
+    stretch, then applying the correction from 2 and 4 ns. The stretch is the former's at typical:
+    INJ is 4.621 ns wide for the 4 ns interval of the typical bench (CI run of commit add5ed7 on a
+    clean clone, 2026-12-22). The ring as drawn (v0) gives +4.3 LSB at 0.3 ns, near the typical
+    bench's +4.75: the cause lies in the ring, not in the dac, the supply or the logic.
 
     The table gives the loop, the shrink per pass at 1.6, 2, 3, 4 and 5 ns and the error at 0.3,
     1, 3 and 5 ns. v0 to v5 ran up to 5 ns only, so their 5 ns errors are extrapolated.
 
     | deck | change | loop | shrink per pass (ps) | error (LSB) |
     |---|---|---|---|---|
-    | v0 | as drawn: 50 kohm, 43 fF MOS capacitor (2.2 ns) | 6.96 ns | - / 28.5 / 27.8 / 26.5 / 25.2 | +4.7 / +2.8 / -0.9 / +1.0 |
-    | v1 | no local RC | 7.54 ns | - / 26.7 / 27.1 / 26.5 / 25.2 | -1.3 / -0.6 / +0.2 / +0.4 |
-    | v2 | capacitor 4x (8.6 ns) | 7.36 ns | - / 26.9 / 27.4 / 27.1 / 25.6 | -1.1 / 0.0 / +0.2 / -1.4 |
-    | v3 | capacitor 10x, 5 kohm (2.2 ns) | 7.46 ns | - / 27.2 / 27.5 / 26.9 / 25.1 | -0.3 / 0.0 / +0.1 / +2.2 |
-    | v4 | 150 fF MIM capacitor, 16.7 kohm (2.5 ns) | 7.32 ns | - / 27.9 / 27.8 / 27.2 / 25.2 | +1.4 / +1.1 / -0.3 / -0.2 |
-    | v5 | 43 fF MIM capacitor (2.2 ns) | 6.93 ns | - / 28.7 / 27.9 / 26.5 / 25.0 | +5.5 / +3.2 / -1.0 / +2.0 |
-    | v3c | v3, odd stages' clamp gates off the shared line | 7.46 ns | 25.9 / 26.9 / 26.8 / 26.5 / 26.3 | +0.2 / +0.5 / -0.2 / +0.3 |
-    | v2c | v2, as v3c | 7.36 ns | 25.5 / 26.6 / 26.8 / 26.6 / 26.5 | -0.8 / +0.2 / -0.1 / -0.1 |
-    | v10 | a buffer on each clamp gate, capacitor 2x (4.3 ns) | 7.19 ns | 26.2 / 27.2 / 26.9 / 26.4 / 25.9 | +0.6 / +1.0 / -0.4 / +0.5 |
-    | v11 | a buffer on each clamp gate, 200 kohm (8.6 ns) | 6.99 ns | 25.7 / 26.7 / 26.6 / 26.3 / 26.1 | -0.7 / +0.5 / -0.2 / -0.6 |
+    | v0 | as drawn: 50 kohm, 43 fF MOS capacitor (2.2 ns) | 6.96 ns | - / 28.5 / 27.8 / 26.5 / 25.2 | +4.3 / +2.7 / -0.9 / +1.2 |
+    | v1 | no local RC | 7.54 ns | - / 26.7 / 27.1 / 26.5 / 25.2 | -1.0 / -0.7 / +0.2 / +0.7 |
+    | v2 | capacitor 4x (8.6 ns) | 7.36 ns | - / 26.9 / 27.4 / 27.1 / 25.6 | -1.4 / -0.4 / +0.1 / -0.7 |
+    | v3 | capacitor 10x, 5 kohm (2.2 ns) | 7.46 ns | - / 27.2 / 27.5 / 26.9 / 25.1 | -0.4 / -0.2 / 0.0 / +2.4 |
+    | v4 | 150 fF MIM capacitor, 16.7 kohm (2.5 ns) | 7.32 ns | - / 27.9 / 27.8 / 27.2 / 25.2 | +1.0 / +0.8 / -0.3 / +0.5 |
+    | v5 | 43 fF MIM capacitor (2.2 ns) | 6.93 ns | - / 28.7 / 27.9 / 26.5 / 25.0 | +5.0 / +3.1 / -1.0 / +2.5 |
+    | v3c | v3, odd stages' clamp gates off the shared line | 7.46 ns | 25.9 / 26.9 / 26.8 / 26.5 / 26.3 | +0.8 / +0.4 / -0.2 / +0.4 |
+    | v2c | v2, as v3c | 7.36 ns | 25.5 / 26.6 / 26.8 / 26.6 / 26.5 | -0.4 / +0.1 / -0.1 / +0.1 |
+    | v10 | a buffer on each clamp gate, capacitor 2x (4.3 ns) | 7.19 ns | 26.2 / 27.2 / 26.9 / 26.4 / 25.9 | +0.8 / +0.9 / -0.4 / +0.8 |
+    | v11 | a buffer on each clamp gate, 200 kohm (8.6 ns) | 6.99 ns | 25.7 / 26.7 / 26.6 / 26.3 / 26.1 | -0.8 / +0.4 / -0.2 / -0.1 |
 
     Two causes. First, the local RC: each edge kicks its starvers' local node, part of the kick's
     charge leaves through the resistor while it lasts, and the node is left a few mV off, to
@@ -381,7 +382,7 @@ See the section "a over supply" below: measured with the lsb bench at typical.
     200 kohm (rhigh, w 0.5 um, l 72 um); the capacitors, and so the lines' load at wake, stay as
     they are, and the loop stays at 7 ns. It is not yet in cells/ring.spice: see below.
     Below 1.6 ns the shrink still falls (23 to 26 ps from 1.1 to 1.5 ns) before it rises where the
-    pulse dies near 0.9 ns; the 0.3 ns conversion starts near 1.05 ns, in that region, and the
+    pulse dies near 0.9 ns; the 0.3 ns conversion starts near 1.0 ns, in that region, and the
     errors above include it.
 
     In the whole macro with v11 (the typical bench's six conversions at code 5, run from build/dev
@@ -389,7 +390,7 @@ See the section "a over supply" below: measured with the lsb bench at typical.
     are 8, 35, 72, 108, 145 and 174 at 0.3, 1, 2, 3, 4 and 4.8 ns, loop 7.06 ns: after the
     correction (a = 27.40 ps) the errors are -1.95, -0.5, 0, -0.5, 0 and -0.2 LSB, against +4.75,
     +2.5, 0, -1.5, 0 and 0 before. The 0.3 ns conversion now reads two passes short: its pulse
-    starts near 1.05 ns, where the shrink already rises toward the pulse's death, which the
+    starts near 1.0 ns, where the shrink already rises toward the pulse's death, which the
     development decks put lower, near 0.9 ns. Not yet run: a longer stretch in the former (0.3 ns
     plus T0 further above W_lin; the loop then needs the same amount more, since the 5 ns pulse's
     gap must stay above W_lin too).
@@ -402,9 +403,16 @@ See the section "a over supply" below: measured with the lsb bench at typical.
     wake allows, where the ring as drawn reads 0. Adopting v11 needs the trim finished, the wake
     margin looked at, and the typical bench and CI run again. The noise estimate with v11's
     stage (make noise, 2026-12-22) is 15.6 LSB at 1x (11.3 white, 10.9 starvers' 1/f) against the
-    14.4 LSB of the table above: the larger resistor's noise sits below a lower corner. The ring
-    in cells/ring.spice, its
-    trim record (code 5) and every figure in README.md are still those of the ring before v11.
+    14.4 LSB of the table above: the larger resistor puts more noise on the starver's gate below
+    the RC's corner, now about 18 MHz. The ring in cells/ring.spice, its trim record (code 5) and
+    every figure in README.md are still those of the ring before v11.
+
+    Read pass by pass, the committed ring's 4 ns conversion in that CI run (the typical bench's
+    t4ns: PASS widths at the pass buffer, 10 ps largest step) makes 142 PASS pulses, the count it
+    reads, from 4.71 ns down to 0.78 ns. It loses 21 to 30 ps a pass above 3.5 ns, 26 to 34 ps
+    from 3.1 down to 1.8 ns, 21 to 30 ps from 1.4 to 1.0 ns, then 36 and 66 ps as it dies: the
+    shape of item 42, with pass-to-pass scatter of a few ps from the 10 ps step and the clamp
+    line's jumps.
 
 ## a over supply
 
