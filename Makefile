@@ -6,11 +6,12 @@
 # make tables     gm/ID and delay tables of the sg13_lv devices (tables/)
 # make noise      jitter estimate of a ring stage from .noise, and the noise-energy trade
 # make lsb, make conv   the long benches (several core-hours), not run in CI
-# make shrink-curve CORNER=typical|slow|fast   shrink per pass against width at codes 0, 5, 16, 31, not run in CI
+# make shrink-curve CORNER=typical|slow|fast [SHRINK_CODES=0,16,31,trim]   shrink per pass against width, outside CI
 SHELL := /bin/bash
 PYTHON ?= python3
 CORNER ?= typical
 CORNERS ?= typical,slow,fast
+SHRINK_CODES ?= 0,16,31
 COMMA := ,
 
 .PHONY: all logic test pytest signoff typical trim lsb conv shrink-curve tables noise model layout clean
@@ -38,7 +39,7 @@ trim: logic
 	signoff sim signoff/gurtick.toml trim --corner $(CORNER) --out build/signoff/trim-$(subst $(COMMA),-,$(CORNER))
 
 shrink-curve:
-	signoff sim signoff/gurtick.toml shrink_curve --corner $(CORNER) --out build/signoff/shrink-curve-$(CORNER)
+	SHRINK_CODES=$(SHRINK_CODES) signoff sim signoff/gurtick.toml shrink_curve --corner $(CORNER) --out build/signoff/shrink-curve-$(CORNER)
 
 tables:
 	$(PYTHON) tools/tables.py

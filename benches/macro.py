@@ -15,9 +15,8 @@ Figures are printed as `name = value`; any failed run, missing event or unreadab
 from __future__ import annotations
 
 import bisect
-import hashlib
 import os
-import shutil
+import re
 import subprocess
 import sys
 import threading
@@ -35,7 +34,8 @@ EDGE = 50e-12           # source edges
 T_EN = 10e-9            # EN rises here
 K_HIT = 43              # the conversion is timed to CLK edge 43 (about 200 ns, after the wake)
 T_FIRST_EDGE = 1e-9     # first CLK rising edge
-LONGEST = 4.8e-9        # the longest interval a 4.7 ns CLK gives: HIT 0.1 ns before the declined edge
+LONGEST = 4.9e-9        # the longest interval the former gives at a 4.7 ns CLK (the 5 ns rows): HIT 0.2 ns
+                        # before the edge it declines, inside the dead zone at every corner (deadzone bench)
 COUNT_BITS = [f"count{i}" for i in range(10)]
 
 
@@ -189,22 +189,16 @@ class Run:
         control = [".control", "set num_threads=1", "save " + " ".join(save)]
         if self.stop_on_done:
             control.append(f"stop when v(done) > {vh / 2:g}")
-        control += [f"tran {self.tstep} {self.stop:.6e} 0 {self.tmax}", f"wrdata waves.txt {' '.join(save)}", "quit", ".endc", ".end"]
+        control += [f"tran {self.tstep} {self.stop:.6e} 0 {self.tmax}", f"wrdata waves.txt {' '.join(save)}", "rusage all", "quit", ".endc", ".end"]
         return "\n".join(lines + control) + "\n"
 
     def run(self) -> waves.Waves:
         folder = self.corner.folder / self.name
         folder.mkdir(parents=True, exist_ok=True)
+        for name in ("waves.txt", "run.log"):
+            (folder / name).unlink(missing_ok=True)
         (folder / "run.sp").write_text(self.deck())
-        kept = RUN_STORE / run_key(folder)
-        if (kept / "waves.txt").is_file() and (kept / "run.log").is_file():
-            # the same deck on the same netlists, logic and models has run to its end before
-            for name in ("waves.txt", "run.log"):
-                (folder / name).unlink(missing_ok=True)
-                os.link(kept / name, folder / name)
-            returncode, fresh = 0, False
-        else:
-            returncode, fresh = self.simulate(folder), True
+        returncode, self.cpu_s = simulate(folder, self.name)
         text = (folder / "run.log").read_text(errors="replace")
         # A time reversal of the co-simulation is not a failure by itself: an output emitted inside
         # the abandoned step may be lost, so conversion() checks every output the run depends on
@@ -217,56 +211,49 @@ class Run:
             raise BenchError(f"ngspice failed in {folder}: {bad[:2] or 'exit ' + str(returncode)}")
         if not (folder / "waves.txt").is_file():
             raise BenchError(f"ngspice wrote no waves.txt in {folder}")
-        if fresh:
-            # only a run that passed the checks above is kept for reuse
-            store_run(folder)
+        self.cost = analysis_cost(text)
         return waves.read(folder / "waves.txt", self.names)
 
-    def simulate(self, folder: Path) -> int:
-        # no wall-clock limit: the run's length is its stop time, and signoff bounds the bench
-        with open(folder / "run.log", "w") as log, RUNS_LOCK:
-            if stopped(self.name):
-                raise RunStopped(f"{self.name}: stopped before it began, no longer needed")
-            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-            RUNNING[self.name] = process
-        returncode = process.wait()
-        with RUNS_LOCK:
-            RUNNING.pop(self.name, None)
-            if stopped(self.name):
-                raise RunStopped(f"{self.name}: stopped, no longer needed")
-        return returncode
+
+def simulate(folder: Path, name: str) -> tuple[int, float]:
+    """ngspice on folder/run.sp, its log in folder/run.log: exit code and CPU seconds. No
+    wall-clock limit: a run's length is its stop time, and signoff bounds the bench."""
+    with open(folder / "run.log", "w") as log, RUNS_LOCK:
+        if stopped(name):
+            raise RunStopped(f"{name}: stopped before it began, no longer needed")
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        RUNNING[name] = process
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    with RUNS_LOCK:
+        RUNNING.pop(name, None)
+        if stopped(name):
+            raise RunStopped(f"{name}: stopped, no longer needed")
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
-# ---- finished runs, kept by content ------------------------------------------------------------
-# A run is kept under the digest of its deck, of every file the deck includes and of the built
-# logic, so a bench or trim that is started again reuses what an earlier start finished.
-RUN_STORE = ROOT / "build/runs"
+# ---- cost of a run -----------------------------------------------------------------------------
+COST_LINES = {"Transient analysis time": "tran_s", "Transient load time": "load_s",
+              "Transient timepoints": "points", "Transient iterations": "iterations"}
 
 
-def run_key(folder: Path) -> str:
-    deck = (folder / "run.sp").read_text()
-    hasher = hashlib.sha256(deck.encode())
-    for line in deck.splitlines():
-        if line.lower().startswith(".include"):
-            path = folder / line.split(None, 1)[1].strip()
-            hasher.update(path.read_bytes())
-    # the logic by its sources and netlists: Icarus's compiled .vvp holds memory addresses and
-    # differs on every build of the same source
-    for path in sorted((ROOT / "build/logic").glob("*")):
-        if path.is_file() and path.suffix in (".v", ".spice"):
-            hasher.update(path.name.encode() + path.read_bytes())
-    return hasher.hexdigest()
-
-
-def store_run(folder: Path) -> None:
-    kept = RUN_STORE / run_key(folder)
-    staging = kept.with_name(kept.name + ".part")
-    shutil.rmtree(staging, ignore_errors=True)
-    staging.mkdir(parents=True)
-    for name in ("run.sp", "run.log", "waves.txt"):
-        os.link(folder / name, staging / name)
-    shutil.rmtree(kept, ignore_errors=True)
-    staging.rename(kept)
+def analysis_cost(log_text: str) -> dict[str, float]:
+    """The transient's own figures from `rusage all` at the end of a run's log."""
+    cost = {}
+    for line in log_text.splitlines():
+        match = re.match(r"^\s*(Transient [a-z ]+?)(?: \(seconds\))? = (\S+)\s*$", line)
+        if match and match.group(1) in COST_LINES:
+            key = COST_LINES[match.group(1)]
+            if key in cost:
+                raise BenchError(f"rusage printed {match.group(1)} twice")
+            try:
+                cost[key] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"rusage line not a number: {line.strip()}") from None
+    missing = [name for name in COST_LINES if COST_LINES[name] not in cost]
+    if missing:
+        raise BenchError(f"the run's log has no rusage figures: {', '.join(missing)} missing")
+    return cost
 
 
 def register_at_done(w: waves.Waves, t_done: float, vh: float) -> tuple[int, int]:
@@ -308,7 +295,7 @@ def conversion(corner: Corner, code: int, interval: float, name: str, energy: bo
         raise BenchError(f"{name}: OVF or ERR raised at DONE (count {count})")
     period = (passes[10] - passes[0]) / 10 if len(passes) > 10 else float("nan")
     result = {"count": count, "passes": len(passes), "t_hit": t_hit, "t_done": t_done, "loop": period,
-              "reversals": len(run.reversals)}
+              "reversals": len(run.reversals), "cpu_s_per_ns": run.cost["tran_s"] / (w.time[-1] * 1e9)}
     if energy:
         result["waves"] = w
     return result
@@ -354,6 +341,8 @@ def bench_typical(corner: Corner) -> None:
         print(f"passes_{label} = {results[i]['passes']}")
         print(f"err_{label}_lsb = {errors[i]:.3f}")
         print(f"cosim_reversals_{label} = {results[i]['reversals']}")
+        print(f"cpu_s_per_ns_{label} = {results[i]['cpu_s_per_ns']:.3f}")
+    print(f"cpu_s_per_ns_max = {max(r['cpu_s_per_ns'] for r in results.values()):.3f}")
     print(f"lsb_ps = {cal.a_s * 1e12:.3f}")
     print(f"trim_code = {code}")
     print(f"max_abserr_lsb = {max(abs(e) for e in errors.values()):.3f}")

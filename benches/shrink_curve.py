@@ -5,9 +5,7 @@ from __future__ import annotations
 
 import math
 import os
-import subprocess
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,11 +18,18 @@ import macro  # noqa: E402
 from gurtick import shrinkcurve, waves  # noqa: E402
 
 # ---- Stimulus ---------------------------------------------------------------------------------
-CODES        = [0, 5, 16, 31]
-WIDTHS       = [0.5e-9, 0.8e-9, 1.2e-9, 1.7e-9, 2.3e-9, 3e-9, 3.8e-9, 4.6e-9, 5.64e-9]
+WIDTHS       = [0.6e-9, 0.8e-9, 0.95e-9, 1.3e-9, 1.8e-9, 2.4e-9, 3e-9, 3.6e-9, 4.2e-9, 4.8e-9, 5.3e-9, 5.74e-9]
+PASSES       = 12               # passes left to circulate before the clear: 10 losses a width after the first
+JOBS         = 4                # ngspice runs at once, one thread each
+
+# ---- Figures ----------------------------------------------------------------------------------
+# The linear range runs from 0.3 ns + T0 to 5 ns + T0 over every corner's T0 (0.61 to 0.74 ns, the
+# former bench), and a is taken over the passes between Tref/2 + T0 and Tref + T0 (Tref = 4 ns).
+LINEAR_LOW   = 0.91e-9
+LINEAR_HIGH  = 5.74e-9
+A_LOW        = 2.6e-9
+A_HIGH       = 4.7e-9
 SPREAD_FROM  = 0.8e-9           # widths in the spread figure
-PASSES       = 5                # passes left to circulate before the clear
-JOBS         = 2                # ngspice runs at once, one thread each
 
 # The macro's wake: EN at 10 ns, CLR held until the ctrl arms at CLK edge 34, LOAD for one CLK
 # cycle at edge 35, the conversion at edge 43.
@@ -146,40 +151,12 @@ def deck(corner: macro.Corner, code: int, train: list[Injection]) -> str:
 
 
 # ---- Runs -------------------------------------------------------------------------------------
-RUNS_LOCK = threading.Lock()
-RUNNING: dict[str, subprocess.Popen] = {}
-STOPPING = threading.Event()
-
-
-def simulate(folder: Path) -> tuple[int, float]:
-    """ngspice on folder/run.sp: exit code and CPU seconds. No wall-clock limit."""
-    with open(folder / "run.log", "w") as log, RUNS_LOCK:
-        if STOPPING.is_set():
-            raise BenchError(f"{folder.name}: not started, another run failed")
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        RUNNING[folder.name] = process
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    with RUNS_LOCK:
-        RUNNING.pop(folder.name, None)
-    return process.returncode, usage.ru_utime + usage.ru_stime
-
-
-def stop_all() -> None:
-    with RUNS_LOCK:
-        STOPPING.set()
-        for process in RUNNING.values():
-            process.kill()
-
-
 def run_code(corner: macro.Corner, code: int, train: list[Injection]) -> tuple[waves.Waves, float]:
     folder = corner.folder / f"code{code}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "waves.txt").unlink(missing_ok=True)
     (folder / "run.sp").write_text(deck(corner, code, train))
-    returncode, cpu = simulate(folder)
-    if STOPPING.is_set():
-        raise BenchError(f"code{code}: stopped, another run failed")
+    returncode, cpu = macro.simulate(folder, f"code{code}")
     text = (folder / "run.log").read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
@@ -202,6 +179,10 @@ class CodeResult:
     loop: float
     spread: float
     why_no_spread: str = ""
+    lsb: float = math.nan
+    deviation: float = math.nan
+    worst: str = ""
+    linear_from: float = math.nan
 
 
 def analyse(corner: macro.Corner, code: int, train: list[Injection], wave: waves.Waves) -> CodeResult:
@@ -225,14 +206,24 @@ def analyse(corner: macro.Corner, code: int, train: list[Injection], wave: waves
     live = [result for result in results if not result.died]
     steps = sum(len(result.rises) - 1 for result in live)
     loop = sum(result.loop * (len(result.rises) - 1) for result in live) / steps
-    spread_range = [result for result, shot in zip(results, train) if shot.width >= SPREAD_FROM - 1e-15]
-    dead = [result.label for result in spread_range if result.died]
-    if dead:
-        return CodeResult(code, results, loop, math.nan, f"the pulse of {', '.join(dead)} ns died")
     try:
-        return CodeResult(code, results, loop, shrinkcurve.spread_pct([result.shrink for result in spread_range]))
+        lsb = shrinkcurve.lsb_between(results, A_LOW, A_HIGH)
+        injected = [shot.width for shot in train]
+        deviation, worst = shrinkcurve.deviation_pct(results, lsb, injected, LINEAR_LOW, LINEAR_HIGH)
+        linear = shrinkcurve.linear_from(results, lsb, injected)
     except shrinkcurve.ShrinkError as error:
-        return CodeResult(code, results, loop, math.nan, str(error))
+        raise BenchError(f"code{code}: {error}") from None
+    result = CodeResult(code, results, loop, math.nan, "", lsb, deviation, worst, linear)
+    spread_range = [slot for slot, shot in zip(results, train) if shot.width >= SPREAD_FROM - 1e-15]
+    dead = [slot.label for slot in spread_range if slot.died]
+    if dead:
+        result.why_no_spread = f"the pulse of {', '.join(dead)} ns died"
+        return result
+    try:
+        result.spread = shrinkcurve.spread_pct([slot.shrink for slot in spread_range])
+    except shrinkcurve.ShrinkError as error:
+        result.why_no_spread = str(error)
+    return result
 
 
 def write_passes(folder: Path, result: CodeResult) -> None:
@@ -254,30 +245,63 @@ def report(result: CodeResult) -> None:
             print(f"shrink_curve.py: code {code}, {slot.label} ns: the pulse died after {len(slot.widths)} passes"
                   f" ({widths or 'none'} ps): no shrink figure", file=sys.stderr)
     print(f"loop_delay_c{code}_ns = {result.loop * 1e9:.4f}")
-    print(f"shrink_spread_c{code}_pct = {result.spread:.2f}")
+    print(f"lsb_c{code}_ps = {result.lsb * 1e12:.3f}")
+    print(f"deviation_c{code}_pct = {result.deviation:.2f}")
+    print(f"shrink_curve.py: code {code}: the worst width is {result.worst} ns", file=sys.stderr)
+    if math.isnan(result.linear_from):
+        print(f"shrink_curve.py: code {code}: even the widest pulse loses over 2 % more than a: no W_lin", file=sys.stderr)
+    else:
+        print(f"w_lin_c{code}_ns = {result.linear_from * 1e9:.3f}")
     if math.isnan(result.spread):
         print(f"shrink_curve.py: code {code}: no spread: {result.why_no_spread}", file=sys.stderr)
+    else:
+        print(f"shrink_spread_c{code}_pct = {result.spread:.2f}")
+
+
+def codes_to_run(corner: macro.Corner) -> tuple[list[int], int | None]:
+    """SHRINK_CODES, commas between codes, 'trim' for the code recorded for the corner (the
+    default); the trimmed code, or None when it is not asked for."""
+    asked = os.environ.get("SHRINK_CODES", "trim").split(",")
+    codes, trimmed = [], None
+    for word in asked:
+        word = word.strip()
+        if word == "trim":
+            trimmed = macro.record_code(corner)
+            code = trimmed
+        elif word.isdigit() and 0 <= int(word) <= 31:
+            code = int(word)
+        else:
+            raise BenchError(f"SHRINK_CODES: {word!r} is neither a code 0 to 31 nor 'trim'")
+        if code not in codes:
+            codes.append(code)
+    return codes, trimmed
 
 
 def main() -> None:
     try:
         corner = macro.Corner.from_environment()
+        codes, trimmed = codes_to_run(corner)
         train = schedule(loop_estimate(corner))
         with ThreadPoolExecutor(JOBS) as pool:
-            futures = {pool.submit(run_code, corner, code, train): code for code in CODES}
+            futures = {pool.submit(run_code, corner, code, train): code for code in codes}
             runs = {}
             try:
                 for future in as_completed(futures):
                     runs[futures[future]] = future.result()
             except BaseException:
-                stop_all()
+                macro.stop_runs("code")
                 raise
-        for code in CODES:
+        for code in codes:
             print(f"shrink_curve.py: code {code}: {runs[code][1]:.0f} s of CPU", file=sys.stderr)
-        results = [analyse(corner, code, train, runs[code][0]) for code in CODES]
-        for result in results:
-            write_passes(corner.folder / f"code{result.code}", result)
-            report(result)
+        results = {code: analyse(corner, code, train, runs[code][0]) for code in codes}
+        for code in codes:
+            write_passes(corner.folder / f"code{code}", results[code])
+            report(results[code])
+        if trimmed is not None:
+            result = results[trimmed]
+            print(f"lsb_ps = {result.lsb * 1e12:.3f}")
+            print(f"loop_delay_ns = {result.loop * 1e9:.4f}")
+            print(f"deviation_pct = {result.deviation:.2f}")
     except (macro.BenchError, waves.WaveError) as error:
         fail(str(error))
 

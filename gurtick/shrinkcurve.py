@@ -118,6 +118,49 @@ def spread_pct(values: list[float]) -> float:
     return 100 * (max(values) - min(values)) / mean
 
 
+# ---- Against the LSB ---------------------------------------------------------------------------
+
+def pass_losses(result: SlotResult) -> list[tuple[float, float]]:
+    """(width, loss to the next pass) of a live slot, its first pass left out."""
+    return [(this, this - following) for this, following in zip(result.widths[1:], result.widths[2:])]
+
+
+def lsb_between(results: list[SlotResult], low: float, high: float, least: int = 10) -> float:
+    """a: the mean loss a pass over every pass of a live slot whose width lies in [low, high]."""
+    losses = [loss for result in results if not result.died
+              for width, loss in pass_losses(result) if low <= width <= high]
+    if len(losses) < least:
+        raise ShrinkError(f"{len(losses)} passes between {low * 1e9:g} and {high * 1e9:g} ns; {least} are needed for a")
+    return sum(losses) / len(losses)
+
+
+def deviation_pct(results: list[SlotResult], a: float, injected: list[float], low: float, high: float) -> tuple[float, str]:
+    """Largest |shrink / a - 1| in percent over the slots injected between low and high, and its
+    slot's label. A slot in that range whose pulse died counts as 100 %."""
+    if a <= 0:
+        raise ShrinkError(f"a = {a:g} s is not a loss")
+    inside = [(result, width) for result, width in zip(results, injected) if low <= width <= high]
+    if len(inside) < 2:
+        raise ShrinkError(f"{len(inside)} slots injected between {low * 1e9:g} and {high * 1e9:g} ns; 2 are needed")
+    worst, label = -1.0, ""
+    for result, _ in inside:
+        value = 100.0 if result.died else 100 * abs(result.shrink / a - 1)
+        if value > worst:
+            worst, label = value, result.label
+    return worst, label
+
+
+def linear_from(results: list[SlotResult], a: float, injected: list[float], limit_pct: float = 2.0) -> float:
+    """W_lin: the narrowest injected width from which every wider slot lives and loses at most
+    limit_pct more than a a pass; nan if the widest slot is already above it."""
+    found = math.nan
+    for result, width in sorted(zip(results, injected), key=lambda pair: pair[1], reverse=True):
+        if result.died or result.shrink > a * (1 + limit_pct / 100):
+            break
+        found = width
+    return found
+
+
 def width_label(width: float) -> str:
     """0.5 ns as 0p5, 3 ns as 3, 5.64 ns as 5p64."""
     return f"{width * 1e9:g}".replace(".", "p")

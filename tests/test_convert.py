@@ -14,24 +14,24 @@ CAL = calibrate(184, 104)  # a = 4 ns / (2 * 80) = 25 ps; Toffset = 4 ns - 184 *
 
 
 def test_calibration_known_answer():
-    assert CAL.a_s == pytest.approx(25e-12, rel=1e-12)
-    assert CAL.offset_s == pytest.approx(-0.6e-9, rel=1e-12)
+    assert CAL.a_s == pytest.approx(25e-12, rel=1e-12, abs=0)
+    assert CAL.offset_s == pytest.approx(-0.6e-9, rel=1e-12, abs=0)
 
 
 def test_calibration_other_tref():
     cal = calibrate(100, 60, tref_s=2e-9)  # a = 2 ns / 80 = 25 ps; Toffset = 2 ns - 2.5 ns = -0.5 ns
-    assert cal.a_s == pytest.approx(25e-12, rel=1e-12)
-    assert cal.offset_s == pytest.approx(-0.5e-9, rel=1e-12)
+    assert cal.a_s == pytest.approx(25e-12, rel=1e-12, abs=0)
+    assert cal.offset_s == pytest.approx(-0.5e-9, rel=1e-12, abs=0)
 
 
 def test_calibration_points_convert_back():
-    assert to_time(184, CAL) == pytest.approx(4e-9, rel=1e-12)
-    assert to_time(104, CAL) == pytest.approx(2e-9, rel=1e-12)
+    assert to_time(184, CAL) == pytest.approx(4e-9, rel=1e-12, abs=0)
+    assert to_time(104, CAL) == pytest.approx(2e-9, rel=1e-12, abs=0)
 
 
 def test_to_time_known_answer():
     assert to_time(36, CAL) == pytest.approx(0.3e-9, rel=1e-9)  # 36 * 25 ps - 0.6 ns
-    assert to_time(224, CAL) == pytest.approx(5e-9, rel=1e-12)
+    assert to_time(224, CAL) == pytest.approx(5e-9, rel=1e-12, abs=0)
 
 
 def test_error_sign_and_size():

@@ -13,8 +13,8 @@ def test_hit_time_sets_the_interval():
     # the interval is from HIT to the CLK edge k: 0.3 ns before edge 43, and 4.8 ns before it
     assert macro.edge(43) - macro.hit_time(0.3e-9) == pytest.approx(0.3e-9, abs=1e-18)
     assert macro.edge(43) - macro.hit_time(4.8e-9) == pytest.approx(4.8e-9, abs=1e-18)
-    # the longest interval puts HIT 0.1 ns before the previous edge (declined, inside the dead zone)
-    assert macro.edge(42) - macro.hit_time(macro.LONGEST) == pytest.approx(0.1e-9, abs=1e-18)
+    # the longest interval puts HIT 0.2 ns before the previous edge (declined, inside the dead zone)
+    assert macro.edge(42) - macro.hit_time(macro.LONGEST) == pytest.approx(0.2e-9, abs=1e-18)
 
 
 def test_source_steps():
@@ -109,41 +109,6 @@ def test_register_bit_between_levels_fails():
         macro.register_at_done(w, 4.9e-9, 1.2)
 
 
-def keyed_run(tmp_path, header="* models\n", vvp=b"S_0x5566"):
-    folder = tmp_path / "run"
-    folder.mkdir(exist_ok=True)
-    (folder / "header.spice").write_text(header)
-    (folder / "run.sp").write_text("* deck\n.include header.spice\n.end\n")
-    logic = tmp_path / "build/logic"
-    logic.mkdir(parents=True, exist_ok=True)
-    (logic / "gurtick_ctrl_cosim.v").write_text("module m; endmodule\n")
-    (logic / "gurtick_ctrl.vvp").write_bytes(vvp)
-    return folder
-
-
-def test_run_key_follows_included_files(tmp_path, monkeypatch):
-    monkeypatch.setattr(macro, "ROOT", tmp_path)
-    key = macro.run_key(keyed_run(tmp_path))
-    assert macro.run_key(keyed_run(tmp_path)) == key
-    assert macro.run_key(keyed_run(tmp_path, header="* other models\n")) != key
-
-
-def test_run_key_ignores_a_rebuilt_vvp(tmp_path, monkeypatch):
-    monkeypatch.setattr(macro, "ROOT", tmp_path)
-    key = macro.run_key(keyed_run(tmp_path))
-    assert macro.run_key(keyed_run(tmp_path, vvp=b"S_0x7f01")) == key
-    (tmp_path / "build/logic/gurtick_ctrl_cosim.v").write_text("module m2; endmodule\n")
-    assert macro.run_key(tmp_path / "run") != key
-
-
-def test_run_key_of_a_missing_include_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(macro, "ROOT", tmp_path)
-    folder = keyed_run(tmp_path)
-    (folder / "header.spice").unlink()
-    with pytest.raises(FileNotFoundError):
-        macro.run_key(folder)
-
-
 def test_interval_label_has_no_point():
     assert macro.interval_label(0.3e-9) == "0p3ns"
     assert macro.interval_label(4.8e-9) == "4p8ns"
@@ -152,29 +117,61 @@ def test_interval_label_has_no_point():
 
 def failing_run(tmp_path, monkeypatch, log_text):
     monkeypatch.setattr(macro, "ROOT", tmp_path)
-    monkeypatch.setattr(macro, "RUN_STORE", tmp_path / "build/runs")
     (tmp_path / "build/logic").mkdir(parents=True)
     corner = macro.Corner("slow", 1.08, 1.08, -40.0, Path("h"), Path("n"), tmp_path / "corner")
     run = macro.Run("pd", corner, 5)
     monkeypatch.setattr(macro.Run, "deck", lambda self: "* deck\n.end\n")
 
-    def simulate(self, folder):
+    def simulate(folder, name):
         (folder / "run.log").write_text(log_text)
-        return 0
+        return 0, 1.0
 
-    monkeypatch.setattr(macro.Run, "simulate", simulate)
+    monkeypatch.setattr(macro, "simulate", simulate)
     return run
 
 
-def test_run_with_a_failed_operating_point_fails_and_is_not_kept(tmp_path, monkeypatch):
+def test_run_with_a_failed_operating_point_fails(tmp_path, monkeypatch):
     run = failing_run(tmp_path, monkeypatch, "Error: Transient op failed, timestep too small\n")
     with pytest.raises(macro.BenchError, match="ngspice failed"):
         run.run()
-    assert not any((tmp_path / "build/runs").glob("*"))
 
 
-def test_run_without_waves_fails_and_is_not_kept(tmp_path, monkeypatch):
+def test_run_without_waves_fails(tmp_path, monkeypatch):
     run = failing_run(tmp_path, monkeypatch, "Circuit: * deck\n")
     with pytest.raises(macro.BenchError, match="no waves.txt"):
         run.run()
-    assert not any((tmp_path / "build/runs").glob("*"))
+
+
+def test_waves_of_an_earlier_run_are_not_read(tmp_path, monkeypatch):
+    run = failing_run(tmp_path, monkeypatch, "Circuit: * deck\n")
+    folder = tmp_path / "corner/pd"
+    folder.mkdir(parents=True)
+    (folder / "waves.txt").write_text("0 0\n")
+    with pytest.raises(macro.BenchError, match="no waves.txt"):
+        run.run()
+
+
+RUSAGE = """Total analysis time (seconds) = 95.5
+Transient analysis time = 94.25
+Transient load time = 80.5
+Transient timepoints = 41000
+Transient iterations = 120000
+Transient iterations for the last time point = 0
+"""
+
+
+def test_analysis_cost_reads_rusage():
+    cost = macro.analysis_cost("Circuit: run\n" + RUSAGE)
+    assert cost == {"tran_s": 94.25, "load_s": 80.5, "points": 41000, "iterations": 120000}
+
+
+def test_analysis_cost_without_rusage_fails():
+    with pytest.raises(macro.BenchError, match="no rusage"):
+        macro.analysis_cost("Circuit: run\nTransient analysis time = 3\n")
+
+
+def test_analysis_cost_garbled_fails():
+    with pytest.raises(macro.BenchError, match="not a number"):
+        macro.analysis_cost(RUSAGE.replace("94.25", "9x4"))
+    with pytest.raises(macro.BenchError, match="twice"):
+        macro.analysis_cost(RUSAGE + "Transient load time = 1\n")

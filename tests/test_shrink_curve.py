@@ -137,7 +137,7 @@ def test_spread_picks_the_worst_in_either_order():
 
 def test_width_labels():
     assert [shrinkcurve.width_label(width) for width in shrink_curve.WIDTHS] == \
-        ["0p5", "0p8", "1p2", "1p7", "2p3", "3", "3p8", "4p6", "5p64"]
+        ["0p6", "0p8", "0p95", "1p3", "1p8", "2p4", "3", "3p6", "4p2", "4p8", "5p3", "5p74"]
 
 
 # ---- Missing or garbled input -----------------------------------------------------------------
@@ -202,16 +202,21 @@ def test_deck_wires_the_blocks(tmp_path):
     assert "VC2 code_in2_s 0 pwl(0 1.2)" in text
 
 
-def bench_waves(tmp_path, code=5, dies=(0.5e-9,)):
-    """The bench's eleven vectors for its own schedule: 5 passes a width, losing 20 ps plus 2 ps a
-    ns of width from the second pass on; the widths in dies give no pass."""
+def loss_rule(width):
+    """The synthetic ring's loss a pass for an injected width: 20 ps plus 2 ps a ns."""
+    return 20e-12 + 2e-3 * width
+
+
+def bench_waves(tmp_path, code=5, dies=(0.6e-9,)):
+    """The bench's eleven vectors for its own schedule: PASSES passes a width, losing loss_rule
+    from the second pass on; the widths in dies give no pass."""
     schedule = shrink_curve.schedule(7.2e-9)
     inject = pulse_points([(shot.start, shot.start + shot.width) for shot in schedule])
     clear = pulse_points([(shrink_curve.T_EN, shrink_curve.T_ARM)] + [(shot.clear, shot.release) for shot in schedule])
     passes = []
     for shot in schedule:
         if shot.width not in dies:
-            passes += ring_passes(shot.start, shot.width, 20e-12 + 2e-3 * shot.width)
+            passes += ring_passes(shot.start, shot.width, loss_rule(shot.width), count=shrink_curve.PASSES + 1)
     flat = [(0.0, 0.6)]
     vectors = {"inj": inject, "out": pulse_points(passes), "clr": clear, "pass": [(0.0, 0.0)], "vbs": flat, "vdda_sw": flat}
     for bit in range(5):
@@ -225,17 +230,32 @@ def test_bench_figures_from_a_known_train(tmp_path):
     schedule, wave = bench_waves(tmp_path)
     result = shrink_curve.analyse(corner, 5, schedule, wave)
     shrinks = {slot.label: slot.shrink for slot in result.slots}
-    assert math.isnan(shrinks["0p5"]) and result.slots[0].died
-    assert shrinks["2p3"] == pytest.approx(24.6e-12, abs=0.01e-12)
-    assert shrinks["5p64"] == pytest.approx(31.28e-12, abs=0.01e-12)
+    assert math.isnan(shrinks["0p6"]) and result.slots[0].died
+    assert shrinks["2p4"] == pytest.approx(24.8e-12, abs=0.01e-12)
+    assert shrinks["5p74"] == pytest.approx(31.48e-12, abs=0.01e-12)
     assert result.loop == pytest.approx(LOOP, abs=0.01e-12)
-    live = [20 + 2 * width * 1e9 for width in shrink_curve.WIDTHS[1:]]
+    live = [loss_rule(width) * 1e12 for width in shrink_curve.WIDTHS[1:]]
     assert result.spread == pytest.approx(100 * (max(live) - min(live)) / (sum(live) / len(live)), rel=1e-6)
+    # a from the passes between 2.6 and 4.7 ns wide, each slot losing loss_rule of its injected width
+    losses = []
+    for shot in schedule:
+        width = shot.width - 60e-12
+        for _ in range(shrink_curve.PASSES - 2):
+            if shrink_curve.A_LOW <= width <= shrink_curve.A_HIGH:
+                losses.append(loss_rule(shot.width))
+            width -= loss_rule(shot.width)
+    a = sum(losses) / len(losses)
+    assert result.lsb == pytest.approx(a, rel=1e-6, abs=0)
+    # the worst slot in 0.91 to 5.74 ns is the narrowest there (0.95 ns), the one that loses least
+    inside = [width for width in shrink_curve.WIDTHS if shrink_curve.LINEAR_LOW <= width <= shrink_curve.LINEAR_HIGH]
+    assert result.worst == "0p95"
+    assert result.deviation == pytest.approx(max(100 * abs(loss_rule(width) / a - 1) for width in inside), rel=1e-4)
+    assert math.isnan(result.linear_from)
 
 
 def test_bench_without_a_spread_when_a_width_in_it_dies(tmp_path):
     corner = shrink_curve.macro.Corner("typical", VDD, VDD, 27.0, Path("h"), Path("n"), tmp_path)
-    schedule, wave = bench_waves(tmp_path, dies=(0.5e-9, 0.8e-9))
+    schedule, wave = bench_waves(tmp_path, dies=(0.6e-9, 0.8e-9))
     result = shrink_curve.analyse(corner, 5, schedule, wave)
     assert math.isnan(result.spread)
     assert "0p8" in result.why_no_spread
@@ -260,7 +280,7 @@ def bench_environment(tmp_path, ngspice):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     environment.update(PATH=f"{tools}:{environment['PATH']}", SIGNOFF_CORNER="typical", SIGNOFF_VDD="1.2",
                        SIGNOFF_VDDD="1.2", SIGNOFF_TEMP="27", SIGNOFF_HEADER=str(tmp_path / "h.spice"),
-                       SIGNOFF_NETLIST=str(tmp_path / "n.spice"), SIGNOFF_DIR=str(tmp_path / "run"))
+                       SIGNOFF_NETLIST=str(tmp_path / "n.spice"), SIGNOFF_DIR=str(tmp_path / "run"), SHRINK_CODES="5")
     return environment
 
 
@@ -290,3 +310,71 @@ def test_bench_fails_on_a_missing_vector(tmp_path):
     assert done.returncode != 0
     assert "columns" in done.stderr
     assert done.stdout == ""
+
+
+# ---- Against the LSB ----------------------------------------------------------------------------
+
+def slot_result(label, widths, died=False):
+    shrink = math.nan if died else shrinkcurve.shrink_per_pass(widths)
+    return shrinkcurve.SlotResult(label, widths, [k * LOOP for k in range(len(widths))], died, shrink,
+                                  math.nan if died else sum(widths[1:]) / len(widths[1:]), LOOP)
+
+
+def falling(first, loss, count=12):
+    return [first - k * loss for k in range(count)]
+
+
+def test_lsb_between_takes_only_the_passes_in_the_window():
+    inside = slot_result("3", falling(3.0e-9, 25e-12))
+    outside = slot_result("1", falling(1.0e-9, 50e-12))
+    a = shrinkcurve.lsb_between([inside, outside], 2.6e-9, 4.7e-9)
+    assert a == pytest.approx(25e-12, rel=1e-9, abs=0)
+    doubled = slot_result("3p5", falling(3.5e-9, 50e-12))
+    assert shrinkcurve.lsb_between([doubled], 2.6e-9, 4.7e-9) == pytest.approx(50e-12, rel=1e-9, abs=0)
+
+
+def test_lsb_between_with_too_few_passes_fails():
+    with pytest.raises(shrinkcurve.ShrinkError, match="needed for a"):
+        shrinkcurve.lsb_between([slot_result("1", falling(1.0e-9, 25e-12))], 2.6e-9, 4.7e-9)
+
+
+def test_deviation_picks_the_worst_in_either_order():
+    good = slot_result("3", falling(3.0e-9, 25e-12))
+    fast = slot_result("1p2", falling(1.2e-9, 26e-12))
+    slow = slot_result("5", falling(5.0e-9, 24.25e-12))
+    value, label = shrinkcurve.deviation_pct([good, fast, slow], 25e-12, [3e-9, 1.2e-9, 5e-9], 0.9e-9, 5.8e-9)
+    assert (value, label) == (pytest.approx(4.0), "1p2")
+    value, label = shrinkcurve.deviation_pct([slow, good, fast], 25e-12, [5e-9, 3e-9, 1.2e-9], 0.9e-9, 5.8e-9)
+    assert (value, label) == (pytest.approx(4.0), "1p2")
+
+
+def test_deviation_counts_a_dead_slot_in_range_and_skips_one_outside():
+    good = slot_result("3", falling(3.0e-9, 25e-12))
+    dead = slot_result("0p7", [0.7e-9, 0.5e-9], died=True)
+    other = slot_result("4", falling(4.0e-9, 25.25e-12))
+    assert shrinkcurve.deviation_pct([good, dead, other], 25e-12, [3e-9, 0.7e-9, 4e-9], 0.9e-9, 5.8e-9) == (pytest.approx(1.0), "4")
+    assert shrinkcurve.deviation_pct([good, dead, other], 25e-12, [3e-9, 1e-9, 4e-9], 0.9e-9, 5.8e-9) == (100.0, "0p7")
+    with pytest.raises(shrinkcurve.ShrinkError):
+        shrinkcurve.deviation_pct([good, other], -25e-12, [3e-9, 4e-9], 0.9e-9, 5.8e-9)
+
+
+def test_linear_from_stops_at_the_first_fast_slot_from_the_top():
+    slots = [slot_result("0p8", falling(0.8e-9, 30e-12)), slot_result("1p2", falling(1.2e-9, 25.4e-12)),
+             slot_result("3", falling(3.0e-9, 25e-12)), slot_result("5", falling(5.0e-9, 25e-12))]
+    widths = [0.8e-9, 1.2e-9, 3e-9, 5e-9]
+    assert shrinkcurve.linear_from(slots, 25e-12, widths) == pytest.approx(1.2e-9, abs=1e-15)
+    assert shrinkcurve.linear_from(slots[::-1], 25e-12, widths[::-1]) == pytest.approx(1.2e-9, abs=1e-15)
+    assert math.isnan(shrinkcurve.linear_from([slot_result("5", falling(5e-9, 30e-12))], 25e-12, [5e-9]))
+
+
+def test_codes_to_run_reads_the_list_and_rejects_garbage(monkeypatch, tmp_path):
+    corner = shrink_curve.macro.Corner("typical", VDD, VDD, 27.0, Path("h"), Path("n"), tmp_path)
+    monkeypatch.setattr(shrink_curve.macro, "record_code", lambda corner: 7)
+    monkeypatch.setenv("SHRINK_CODES", "0,trim,31,7")
+    assert shrink_curve.codes_to_run(corner) == ([0, 7, 31], 7)
+    monkeypatch.setenv("SHRINK_CODES", "16")
+    assert shrink_curve.codes_to_run(corner) == ([16], None)
+    for garbage in ("32", "x", ""):
+        monkeypatch.setenv("SHRINK_CODES", garbage)
+        with pytest.raises(shrink_curve.BenchError):
+            shrink_curve.codes_to_run(corner)
