@@ -51,8 +51,8 @@ LOOP_ESTIMATE = {"typical": 7.2e-9, "slow": 9.5e-9, "fast": 6.3e-9}
 TSTEP        = "50p"            # print step
 TMAX         = "10p"            # largest step: at 20p the shrink per pass is wrong (design notes 37)
 
-NAMES        = ["inj", "out", "clr", "pass", "vbs", "vdda_sw", "code0", "code1", "code2", "code3", "code4"]
-SAVE         = ["v(inj)", "v(out)", "v(clr)", "v(pass)", "v(vbs)", "v(vdda_sw)",
+NAMES        = ["inj", "out", "clr", "pass", "vbsn", "vbsp", "vdda_sw", "code0", "code1", "code2", "code3", "code4"]
+SAVE         = ["v(inj)", "v(out)", "v(clr)", "v(pass)", "v(vbsn)", "v(vbsp)", "v(vdda_sw)",
                 "v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(code4)"]
 
 
@@ -128,10 +128,10 @@ def deck(corner: macro.Corner, code: int, train: list[Injection]) -> str:
 
     # ---- blocks as wired in cells/gurtick.spice
     lines += ["XPD  en vdda vddd vdda_sw vddd_sw pd rst_n 0 pdsw",
-              "XDAC iref pd tsel code_in0 code_in1 code_in2 code_in3 code_in4 trial0 trial1 trial2 trial3 trial4",
-              "+    load code0 code1 code2 code3 code4 vbn vbp vbs vdda vdda_sw 0 dac",
+              "XDAC iref pd clr tsel code_in0 code_in1 code_in2 code_in3 code_in4 trial0 trial1 trial2 trial3 trial4",
+              "+    load code0 code1 code2 code3 code4 vbn vbn vbp vbp vbsn vbsp vdda vdda_sw 0 dac",
               "XRG  inj fb out clr vbn vbp vdda_sw 0 ring",
-              "XSH  out fb vbs vdda_sw 0 shrink",
+              "XSH  out fb vbsn vbsp vdda_sw 0 shrink",
               "XPB  out pass fired clr pd vbn vdda_sw 0 done_raw passbuf"]
 
     # ---- wire loads of cells/gurtick.spice, pin loads of benches/macro.py
@@ -141,7 +141,8 @@ def deck(corner: macro.Corner, code: int, train: list[Injection]) -> str:
               "XW5 clr      0 cparasitic c=10f",
               "XW6 fired    0 cparasitic c=5f",
               "XW7 pd       0 cparasitic c=10f",
-              "XW8 vbs      0 cparasitic c=3f",
+              "XW8 vbsn     0 cparasitic c=3f",
+              "XW10 vbsp    0 cparasitic c=3f",
               "XW9 done_raw 0 cparasitic c=5f"]
     lines += [f"XLcode{bit} code{bit} 0 cparasitic c=5f" for bit in range(5)]
 

@@ -194,7 +194,8 @@ def test_deck_wires_the_blocks(tmp_path):
     corner = shrink_curve.macro.Corner("typical", 1.2, 1.2, 27.0, Path("h.spice"), Path("n.spice"), tmp_path)
     text = shrink_curve.deck(corner, 5, shrink_curve.schedule(7.2e-9))
     assert "XRG  inj fb out clr vbn vbp vdda_sw 0 ring" in text
-    assert "XSH  out fb vbs vdda_sw 0 shrink" in text
+    assert "XSH  out fb vbsn vbsp vdda_sw 0 shrink" in text
+    assert "vbn vbn vbp vbp vbsn vbsp vdda vdda_sw 0 dac" in text
     assert "XPB  out pass fired clr pd vbn vdda_sw 0 done_raw passbuf" in text
     assert "tran 50p" in text and " 0 10p" in text and "set num_threads=1" in text
     # code 5: bits 0 and 2 high
@@ -208,7 +209,7 @@ def loss_rule(width):
 
 
 def bench_waves(tmp_path, code=5, dies=(0.6e-9,)):
-    """The bench's eleven vectors for its own schedule: PASSES passes a width, losing loss_rule
+    """The bench's twelve vectors for its own schedule: PASSES passes a width, losing loss_rule
     from the second pass on; the widths in dies give no pass."""
     schedule = shrink_curve.schedule(7.2e-9)
     inject = pulse_points([(shot.start, shot.start + shot.width) for shot in schedule])
@@ -218,7 +219,7 @@ def bench_waves(tmp_path, code=5, dies=(0.6e-9,)):
         if shot.width not in dies:
             passes += ring_passes(shot.start, shot.width, loss_rule(shot.width), count=shrink_curve.PASSES + 1)
     flat = [(0.0, 0.6)]
-    vectors = {"inj": inject, "out": pulse_points(passes), "clr": clear, "pass": [(0.0, 0.0)], "vbs": flat, "vdda_sw": flat}
+    vectors = {"inj": inject, "out": pulse_points(passes), "clr": clear, "pass": [(0.0, 0.0)], "vbsn": flat, "vbsp": flat, "vdda_sw": flat}
     for bit in range(5):
         vectors[f"code{bit}"] = [(0.0, VDD if code >> bit & 1 else 0.0)]
     wave = write_waves(tmp_path / "bench.txt", vectors, schedule[-1].release + 1e-9)
@@ -304,8 +305,8 @@ def test_bench_fails_on_a_simulation_error(tmp_path):
 
 
 def test_bench_fails_on_a_missing_vector(tmp_path):
-    # ten vectors written where the bench saves eleven
-    row = " ".join(["0 0"] * 10)
+    # eleven vectors written where the bench saves twelve
+    row = " ".join(["0 0"] * 11)
     done = run_bench(bench_environment(tmp_path, f"printf '{row}\\n{row}\\n' > waves.txt\n"))
     assert done.returncode != 0
     assert "columns" in done.stderr
