@@ -57,35 +57,85 @@ def test_runner_fails_on_missing_netlist(tmp_path):
     assert "failures =" not in p.stdout
 
 
+CTRL, TRIM = "rtl/gurtick_ctrl.sv", "rtl/gurtick_trim.sv"
 MUTANTS = {
     # DONE_RAW's level alone: a stale high and a slow restart end the conversion at once (R26)
-    "level": ("assign watchdog_end = expired & DONE_RAW;", "assign watchdog_end = DONE_RAW;"),
+    "level": (CTRL, "assign watchdog_end = expired & DONE_RAW;", "assign watchdog_end = DONE_RAW;"),
     # a rising edge alone: an expiry racing FIRED ends the conversion at once (R26)
-    "edge": ("assign watchdog_end = expired & DONE_RAW;", "assign watchdog_end = expired;"),
+    "edge": (CTRL, "assign watchdog_end = expired & DONE_RAW;", "assign watchdog_end = expired;"),
     # the clock kept running while the ring runs (R14)
-    "clock": ("assign waiting = (state == S_RUN);", "assign waiting = 1'b0;"),
+    "clock": (CTRL, "assign waiting   = (state == S_RUN);", "assign waiting   = 1'b0;"),
     # COUNT pins straight from the counter: they move while the ring runs (R28)
-    "count": ("assign COUNT    = count_q;", "assign COUNT    = count_raw;"),
+    "count": (CTRL, "assign COUNT    = count_q;", "assign COUNT    = count_raw;"),
     # FIRED with no pass taken as a good conversion (R15)
-    "no pass": ("err_q   <= pass_s | ~passed_s;", "err_q   <= pass_s;"),
+    "no pass": (CTRL, "err_q   <= err_q | pass_s | ~passed_after_fired;",
+                "err_q   <= err_q | pass_s;"),
+    # any pass since CLR taken as the conversion's own: a stray one just before FIRED (R15)
+    "first pass": (CTRL, "err_q   <= err_q | pass_s | ~passed_after_fired;",
+                   "err_q   <= err_q | pass_s | ~passed_s;"),
+    # passes while armed before FIRED not flagged (R16)
+    "stray": (CTRL, "end else if (passed_s) begin\n              err_q <= 1'b1;",
+              "end else if (1'b0) begin\n              err_q <= 1'b1;"),
+    # the mutants of R22: START guard in wake, START during a run, early end while armed, the
+    # two-sample filter on the 320 end; and the reset synchroniser cut to one flop
+    "wake guard": (CTRL, "assign take_start    = start_rise & woken & ~TRIM;",
+                   "assign take_start    = start_rise & ~TRIM;"),
+    "start in run": (CTRL, "| START | start_d | CODE_WR", "| start_d | CODE_WR"),
+    "early armed": (CTRL, "          S_ARMED: begin\n            if (early) begin",
+                    "          S_ARMED: begin\n            if (1'b0) begin"),
+    "two samples": (CTRL, "assign early         = ge320_s & ge320_d;",
+                    "assign early         = ge320_s;"),
+    "one reset flop": (CTRL, "reset_n  <= reset_s1;", "reset_n  <= 1'b1;"),
+    # trim: a code write or START taken while trimming, TRIM woken in the run, a LOAD racing TSEL
+    "write in trim": (CTRL, "load_q        <= woken & write_request & ~TRIM & ~trim_tsel;",
+                      "load_q        <= woken & write_request;"),
+    "start in trim": (CTRL, "assign take_start    = start_rise & woken & ~TRIM;",
+                      "assign take_start    = start_rise & woken;"),
+    "trim in run": (CTRL, "assign trim_wake = (TRIM ^ trim_tsel) & ~waiting;",
+                    "assign trim_wake = (TRIM ^ trim_tsel);"),
+    "ready load": (CTRL, "assign trim_ready    = woken & ~waiting & ~load_q;",
+                   "assign trim_ready    = woken & ~waiting;"),
+    "no settle": (CTRL, "assign rearm_over    = settle_q ?", "assign rearm_over    = 1'b0 ?"),
+    # trim: the search's comparison both ways, the window's edges, N' = N, flags, LOAD on a failure
+    "D <= 80": (TRIM, "if (!over && difference < 10'(D_TARGET))", "if (!over && difference <= 10'(D_TARGET))"),
+    "D > 80": (TRIM, "if (!over && difference < 10'(D_TARGET))", "if (!over && difference > 10'(D_TARGET))"),
+    "window low": (TRIM, "(difference >= 10'(D_LOW))", "(difference > 10'(D_LOW))"),
+    "window high": (TRIM, "(difference <= 10'(D_HIGH))", "(difference < 10'(D_HIGH))"),
+    "N' = N": (TRIM, "COUNT >= n_long", "COUNT > n_long"),
+    "ovf kept in a step": (TRIM, "if (!over && difference < 10'(D_TARGET))", "if (difference < 10'(D_TARGET))"),
+    "ovf passes the check": (TRIM, "(over && mask == 5'b0)", "1'b0"),
+    "ovf of N forgotten": (TRIM, "assign over           = long_over | OVF;", "assign over           = OVF;"),
+    "err ignored in N": (TRIM, "              if (ERR) begin\n                phase   <= T_OVER;",
+                         "              if (1'b0) begin\n                phase   <= T_OVER;"),
+    "load on error": (TRIM, "                phase   <= T_OVER;\n                error_q <= 1'b1;\n"
+                      "              end\n            end\n          end\n\n          default",
+                      "                phase   <= T_OVER;\n                error_q <= 1'b1;\n"
+                      "                load_q  <= 1'b1;\n"
+                      "              end\n            end\n          end\n\n          default"),
+    "abort in run": (TRIM, "if (READY && !load_q && phase != T_IDLE)",
+                     "if (!load_q && phase != T_IDLE)"),
+    "tsel with load": (TRIM, "if (READY && !load_q && phase != T_IDLE)",
+                       "if (READY && phase != T_IDLE)"),
 }
+# Not here: the synchronisers' second-stage clears (note 16). With a re-arm of two cycles both
+# stages are sampled afresh before the ctrl reads them, so removing a clear changes nothing the
+# bench, or the macro, can see.
 
 
 @pytest.mark.parametrize("name", sorted(MUTANTS))
 def test_bench_catches_a_broken_design(tmp_path, name):
-    old, new = MUTANTS[name]
-    src = open(os.path.join(ROOT, "rtl", "gurtick_ctrl.sv")).read()
+    path, old, new = MUTANTS[name]
+    src = open(os.path.join(ROOT, path)).read()
+    assert src.count(old) == 1
     bad = src.replace(old, new)
-    assert bad != src
-    ctrl = tmp_path / "ctrl.sv"
-    ctrl.write_text(bad)
+    mutant = tmp_path / os.path.basename(path)
+    mutant.write_text(bad)
     vvp = tmp_path / "t.vvp"
     files = [os.path.join(ROOT, f) for f in ("benches/logic/tb_gurtick_logic.sv",
                                              "benches/logic/sg13g2_lgcp_1_model.v",
-                                             "rtl/gurtick_count_front.sv",
-                                             "rtl/gurtick_count_back.sv", "rtl/gurtick_logic.sv")]
+                                             *logic_run.RTL) if f != path]
     subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "tb_gurtick_logic", *files,
-                    str(ctrl)], check=True)
+                    str(mutant)], check=True)
     out = subprocess.run(["vvp", "-n", str(vvp)], stdout=subprocess.PIPE, text=True).stdout
     f, _, _ = logic_run.parse_result(out, "mutant")
     assert f > 0
@@ -103,7 +153,7 @@ def test_netlist_ports_and_cells(tmp_path):
               "TRIM_ERR TSEL").split() + [f"COUNT{i}" for i in range(10)] + [f"TRIAL{i}" for i in range(5)]
     assert ports == expect + ["VDD", "VSS"]
     cells = [l.split()[-1] for l in text.splitlines() if l.startswith("X")]
-    assert cells.count("sg13g2_lgcp_1") == 1
+    assert cells.count("sg13g2_lgcp_1") == 2  # the ctrl's clock and the trim sequencer's
     assert all(c.startswith("sg13g2_") for c in cells)
     v = (out / "gurtick_logic.v").read_text()
     assert v.startswith("// Generated by tools/synth/synth.sh")
@@ -142,7 +192,7 @@ def test_counter_and_ctrl_netlists(tmp_path):
     assert _subckt_ports(ctrl, "gurtick_ctrl") == expect
     assert _subckt_ports(cosim, "gurtick_ctrl") == expect
     cells = [l.split()[-1] for l in ctrl.splitlines() if l.startswith("X")]
-    assert cells.count("sg13g2_lgcp_1") == 1
+    assert cells.count("sg13g2_lgcp_1") == 2
     # bits 1 to 9 counted inside the ctrl, and the COUNT register: at least 19 flops past the
     # state machine's own
     assert flops(ctrl) >= 19 + 20

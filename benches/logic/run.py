@@ -24,8 +24,8 @@ import tempfile
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 BENCH = "benches/logic/tb_gurtick_logic.sv"
 ICG_MODEL = "benches/logic/sg13g2_lgcp_1_model.v"
-RTL = ["rtl/gurtick_count_front.sv", "rtl/gurtick_count_back.sv", "rtl/gurtick_ctrl.sv",
-       "rtl/gurtick_logic.sv"]
+RTL = ["rtl/gurtick_count_front.sv", "rtl/gurtick_count_back.sv", "rtl/gurtick_trim.sv",
+       "rtl/gurtick_ctrl.sv", "rtl/gurtick_logic.sv"]
 RESULT_RE = re.compile(
     r"^RESULT failures (\d+) unknown_outputs (\d+) gated_edges_per_conversion (-?\d+)\s*$")
 # Icarus reports on the kit's specify blocks, which a zero-delay run does not use.

@@ -203,11 +203,16 @@ module tb_gurtick_logic;
 
   // ---- sequences --------------------------------------------------------------------------------
 
-  // Reset with CLK period tp; checks for X or Z while RST_N is low, after its release and after
-  // the wake; returns once armed.
-  task automatic power_up(input real tp);
-    real    t_rel, t_first, t_fall;
-    integer n;
+  // Every output at its reset value: RST and CLR high, all else low
+  task automatic check_reset_outputs(input string where);
+    check(RST === 1'b1 && CLR === 1'b1 && {DONE, OVF, ERR, LOAD, TRIM_OK, TRIM_ERR, TSEL} === 7'd0
+          && COUNT === 10'd0 && TRIAL === 5'd0, $sformatf(
+          "outputs not at their reset values %s: RST %b CLR %b DONE %b OVF %b ERR %b LOAD %b TRIM_OK %b TRIM_ERR %b TSEL %b COUNT %0d TRIAL %0d",
+          where, RST, CLR, DONE, OVF, ERR, LOAD, TRIM_OK, TRIM_ERR, TSEL, COUNT, TRIAL));
+  endtask
+
+  // RST_N low with CLK period tp, inputs low; checks for X or Z and the reset values.
+  task automatic reset_hold(input real tp);
     watch_x   = 0;
     run_watch = 0;
     RST_N     = 1'b0;
@@ -219,12 +224,23 @@ module tb_gurtick_logic;
     tclk = tp;
     #(3 * tclk);
     count_unknown("while RST_N is low");
+    check_reset_outputs("while RST_N is low");
+  endtask
+
+  // RST_N released `offset` ns after a falling CLK edge; returns 0.01 ns later.
+  task automatic release_reset(input real offset);
     @(negedge CLK);
-    #(tclk / 4);
+    #(offset);
     RST_N = 1'b1;
-    t_rel = $realtime;
     #0.01;
     count_unknown("right after the release of RST_N");
+  endtask
+
+  // The wake after a release: RST and CLR held for 32 CLK rising edges counted from the first
+  // after the release (the reset synchroniser's two included); returns once armed.
+  task automatic wake();
+    real    t_first, t_fall;
+    integer n;
     @(posedge CLK);
     t_first = $realtime;
     #(tclk / 4);
@@ -249,8 +265,16 @@ module tb_gurtick_logic;
     count_unknown("after wake");
     check(DONE === 1'b0 && OVF === 1'b0 && ERR === 1'b0 && LOAD === 1'b0, "flags low after wake");
     check(COUNT === 10'd0, "count 0 after wake");
-    check({TRIM_OK, TRIM_ERR, TSEL, TRIAL} === 8'd0, "trim outputs tied low");
+    check({TRIM_OK, TRIM_ERR, TSEL, TRIAL} === 8'd0, "trim outputs low after wake");
     #(tclk / 4);
+  endtask
+
+  // Reset with CLK period tp; checks for X or Z while RST_N is low, after its release and after
+  // the wake; returns once armed.
+  task automatic power_up(input real tp);
+    reset_hold(tp);
+    release_reset(tclk / 4);
+    wake();
   endtask
 
   // Waits for DONE up to tmax ns; seen is 1 if it rose.
@@ -339,10 +363,250 @@ module tb_gurtick_logic;
     check(COUNT === 10'd0, "count 0 after START");
   endtask
 
+  // Passes on PASS with no hit (stray), one loop delay apart, until CLR
+  task automatic stray_passes(input integer n, input real t);
+    integer k;
+    for (k = 0; k < n && CLR !== 1'b1; k++) begin
+      PASS = 1'b1;
+      #(1.0) PASS = 1'b0;
+      #(t - 1.0);
+    end
+  endtask
+
+  // ---- trim: the dac's code latches -------------------------------------------------------------
+  // The latches take TRIAL (TSEL high) or CODE_IN (TSEL low) while LOAD is high and keep the value
+  // at its fall; the shrink leg follows TRIAL while TSEL is high, else the latched code.
+  logic [4:0] CODE_IN      = 5'd0;
+  logic [4:0] code_kept    = 5'd3;
+  integer     loads_trial  = 0;
+  integer     loads_input  = 0;
+  bit         load_tsel    = 0;
+  logic [4:0] load_trial   = 5'd0;
+  real        t_load_edge  = -100.0;
+  real        t_trial_edge = 0.0;
+  always @(posedge LOAD) begin
+    load_tsel   = TSEL;
+    load_trial  = TRIAL;
+    t_load_edge = $realtime;
+    if (TSEL === 1'b1) loads_trial++;
+    else loads_input++;
+  end
+  // X to 0 at time 0 of a gate-level run is no LOAD
+  always @(negedge LOAD) begin
+    if (RST_N === 1'b1) begin
+      check(TSEL === load_tsel && TRIAL === load_trial, "TSEL and TRIAL held through LOAD");
+      code_kept = load_tsel ? load_trial : CODE_IN;
+    end
+    t_load_edge = $realtime;
+  end
+  // The dac's selector must never move on a LOAD edge.
+  always @(TSEL)
+    if (RST_N === 1'b1)
+      check(LOAD === 1'b0 && $realtime - t_load_edge > 1.0, "TSEL moved within 1 ns of a LOAD edge");
+  always @(TRIAL) t_trial_edge = $realtime;
+  wire [4:0] shrink_code = (TSEL === 1'b1 && RST_N === 1'b1) ? TRIAL : code_kept;
+
+  // ---- trim: ring model -------------------------------------------------------------------------
+  // Counts of the 4 ns and 2 ns pulses against the shrink code.
+  //   0  a = model_a0 - code ps; n = (w + 300 ps) / a + 2 in whole ps; a <= 0: never dies (n < 0)
+  //   1  n = 200 at 4 ns and 200 - (model_d0 + code * model_d_slope) at 2 ns: D set directly
+  //   2  every pulse fills the ring
+  //   3  N = 400 (the early end at 320, OVF) and N' = 240 at every code: D 80 once N is cut at 320
+  integer model_kind    = 0;
+  integer model_a0      = 40;
+  integer model_d0      = 60;
+  integer model_d_slope = 1;
+
+  function automatic integer model_count(input integer code, input bit long_pulse);
+    integer a;
+    case (model_kind)
+      0: begin
+        a = model_a0 - code;
+        if (a <= 0) return -1;
+        return ((long_pulse ? 4000 : 2000) + 300) / a + 2;
+      end
+      1: return long_pulse ? 200 : 200 - (model_d0 + code * model_d_slope);
+      3: return long_pulse ? 400 : 240;
+      default: return 1;
+    endcase
+  endfunction
+
+  // ---- trim: tester -----------------------------------------------------------------------------
+  // The handshake of rtl/gurtick_trim.sv: TRIM high, then DONE high with TRIM_OK and TRIM_ERR
+  // low; then for each pulse wait for DONE low (armed) or TRIM_OK or TRIM_ERR (over), send it and
+  // wait for DONE high. Pulse k (from 0) is 4 ns when k is even, 2 ns when odd. Every conversion is checked as a normal one (count, clock stopped, outputs
+  // still). At pulse abort_at:
+  //   1 RST_N low in the run         2 RST_N low in the settle before it
+  //   3 TRIM low in the run          4 TRIM low in the settle before it
+  //   5 CODE_WR in the settle        6 START in the settle
+  integer trim_trials[0:15];
+  integer trim_pulses = 0;
+
+  task automatic wait_armed(input real tmax, output bit seen);
+    seen = 0;
+    fork
+      begin
+        wait (DONE === 1'b0 || TRIM_OK === 1'b1 || TRIM_ERR === 1'b1);
+        seen = 1;
+      end
+      #(tmax);
+    join_any
+    disable fork;
+    #0.1;
+  endtask
+
+  task automatic wait_armed_plain(input real tmax, output bit seen);
+    seen = 0;
+    fork
+      begin
+        wait (DONE === 1'b0 && RST === 1'b0);
+        seen = 1;
+      end
+      #(tmax);
+    join_any
+    disable fork;
+    #0.1;
+  endtask
+
+  task automatic trim_run(input integer abort_at, input integer abort_kind);
+    bit     seen;
+    integer k, n;
+    trim_pulses = 0;
+    for (k = 0; k < 16; k++) trim_trials[k] = -1;
+    cycles(1);
+    TRIM = 1'b1;
+    // the last trim's verdict stands until this one starts
+    fork
+      begin
+        wait (DONE === 1'b1 && TRIM_OK === 1'b0 && TRIM_ERR === 1'b0);
+        seen = 1;
+      end
+      begin
+        #(500 * tclk);
+        seen = 0;
+      end
+    join_any
+    disable fork;
+    check(seen, "trim started: DONE high, TRIM_OK and TRIM_ERR low");
+    if (!seen) return;
+    for (k = 0; k < 16; k++) begin
+      if (k == abort_at && abort_kind != 1 && abort_kind != 3) begin
+        if (k % 2 == 0) begin
+          cycles(5);
+          check(DONE === 1'b1 && RST === 1'b1, "settling before the pulse");
+        end
+        case (abort_kind)
+          2: begin
+            RST_N = 1'b0;
+            #0.01;
+            check_reset_outputs("right after RST_N fell in a trim's settle");
+            return;
+          end
+          4: TRIM = 1'b0;
+          5: begin
+            CODE_WR = 1'b1;
+            cycles(1);
+            CODE_WR = 1'b0;
+          end
+          6: begin
+            START = 1'b1;
+            cycles(1);
+            START = 1'b0;
+          end
+          default: ;
+        endcase
+      end
+      wait_armed(60 * tclk, seen);
+      check(seen, $sformatf("armed or over before trim pulse %0d", k));
+      if (!seen || TRIM_OK === 1'b1 || TRIM_ERR === 1'b1) return;
+      check(RST === 1'b0 && CLR === 1'b0 && TSEL === 1'b1 && OVF === 1'b0 && ERR === 1'b0,
+            $sformatf("armed with TSEL high, flags clear, for trim pulse %0d", k));
+      if (k % 2 == 0)
+        check($realtime - t_trial_edge > 29 * tclk, $sformatf(
+              "trim pulse %0d %0.1f clock cycles after the trial code changed, expected 30",
+              k, ($realtime - t_trial_edge) / tclk));
+      trim_trials[k] = TRIAL;
+      n = model_count(shrink_code, k % 2 == 0);
+      ring_n = n;
+      ring_t = 6.6;
+      ring_w = (model_kind == 2) ? 6.6 : 1.0;
+      #(7.3);
+      hit();
+      trim_pulses++;
+      if (k == abort_at && abort_kind == 1) begin
+        #(150.0);
+        check(DONE === 1'b0, "ring running when RST_N falls");
+        RST_N = 1'b0;
+        #0.01;
+        check_reset_outputs("right after RST_N fell in a trim's run");
+        return;
+      end
+      if (k == abort_at && abort_kind == 3) begin
+        #(150.0);
+        TRIM = 1'b0;
+      end
+      wait_done((n < 0 ? 400 : n) * ring_t + 100 * tclk, seen);
+      check(seen, $sformatf("DONE after trim pulse %0d", k));
+      if (!seen) return;
+      if (model_kind != 2) check_end(n >= 0 && n < 320);
+      if (model_kind == 2)
+        check(ERR === 1'b1 && COUNT === 10'd1, "ERR with the ring full");
+      else if (n >= 0 && n < 320)
+        check(COUNT === n[9:0] && OVF === (n > 300) && ERR === 1'b0, $sformatf(
+              "trim pulse %0d: COUNT %0d OVF %b ERR %b, expected %0d", k, COUNT, OVF, ERR, n));
+      else
+        check(OVF === 1'b1 && COUNT >= 320, "OVF at the early end in a trim");
+    end
+    check(0, "the trim never ended");
+  endtask
+
+  // Checks a trim that ended: pulses sent, trial codes (six, the first in the top bits), verdict
+  // and the LOADs it gave.
+  task automatic trim_verdict(input integer n_pulses, input logic [29:0] trials, input bit ok,
+                              input integer l_trial, input integer l_input, input integer kept);
+    integer k;
+    #(2 * tclk);
+    check(trim_pulses == n_pulses, $sformatf("%0d trim pulses, expected %0d", trim_pulses,
+                                             n_pulses));
+    for (k = 0; k < n_pulses; k++)
+      check(trim_trials[k] == trials[29 - 5 * (k / 2) -: 5], $sformatf(
+            "trim pulse %0d at code %0d, expected %0d", k, trim_trials[k],
+            trials[29 - 5 * (k / 2) -: 5]));
+    check(TRIM_OK === ok && TRIM_ERR === !ok, $sformatf("TRIM_OK %b TRIM_ERR %b, expected %b %b",
+                                                        TRIM_OK, TRIM_ERR, ok, !ok));
+    check(DONE === 1'b1, "DONE high at the trim's end");
+    check(loads_trial - l_trial == ok, $sformatf("%0d LOAD pulses with TSEL high, expected %0d",
+                                                 loads_trial - l_trial, ok));
+    check(loads_input == l_input, "no LOAD with TSEL low in the trim");
+    if (ok) check($rtoi(load_width / tclk + 0.5) == 1, "the trim's LOAD one clock wide");
+    check(code_kept == kept, $sformatf("latched code %0d, expected %0d", code_kept, kept));
+    check(TSEL === 1'b1, "TSEL high while TRIM is high");
+    if (ok) check(TRIAL === kept[4:0], "TRIAL is the code found");
+  endtask
+
+  // TRIM dropped after a trim: TSEL and TRIAL low, the latched code on the shrink leg, verdict kept
+  task automatic trim_release(input bit ok, input integer kept);
+    integer g0, l0;
+    l0 = loads_trial + loads_input;
+    cycles(8);  // a flush after a ring full
+    g0 = gclk_edges;
+    #(20 * tclk);
+    check(gclk_edges == g0, "ctrl clock gated with the trim over and TRIM high");
+    TRIM = 1'b0;
+    cycles(4);
+    check(TSEL === 1'b0 && TRIAL === 5'd0, "TSEL and TRIAL low once TRIM is low");
+    check(TRIM_OK === ok && TRIM_ERR === !ok, "trim verdict kept after TRIM falls");
+    check(shrink_code == kept, "the shrink leg on the latched code");
+    check(loads_trial + loads_input == l0, "no LOAD when TRIM falls");
+    g0 = gclk_edges;
+    #(20 * tclk);
+    check(gclk_edges == g0, "ctrl clock gated after the trim");
+  endtask
+
   // ---- cases ------------------------------------------------------------------------------------
   initial begin : main
     bit     seen;
-    integer g0, l0;
+    integer g0, l0, l1;
 
     #0.3;
 
@@ -633,6 +897,452 @@ module tb_gurtick_logic;
     do_start(1);
     conversion(11.0, 1, 5.5, 1.0, 1'b0);
 
+    // ---- reset synchroniser: release just before and just after a CLK edge, a glitch in wake
+    case_name = "RST_N released before a CLK edge";
+    reset_hold(4.7);
+    release_reset(tclk / 2 - 0.05);
+    wake();
+    conversion(20.0, 6, 6.6, 1.0, 1'b0);
+    case_name = "RST_N released after a CLK edge";
+    reset_hold(4.7);
+    release_reset(tclk / 2 + 0.05);
+    wake();
+    conversion(20.0, 6, 6.6, 1.0, 1'b0);
+    case_name = "RST_N glitch in wake";
+    reset_hold(4.7);
+    release_reset(tclk / 4);
+    cycles(12);
+    watch_x = 0;
+    RST_N = 1'b0;
+    #0.01;
+    check_reset_outputs("right after RST_N fell in wake");
+    #(1.0);
+    release_reset(tclk / 4);
+    wake();
+    conversion(20.0, 9, 6.6, 1.0, 1'b0);
+
+    // ---- START during wake: ignored, in the synchroniser's cycles and later
+    case_name = "START in wake";
+    reset_hold(4.7);
+    release_reset(tclk / 4);
+    fork
+      wake();
+      begin
+        cycles(1);
+        START = 1'b1;
+        cycles(1);
+        START = 1'b0;
+        cycles(10);
+        START = 1'b1;
+        cycles(2);
+        START = 1'b0;
+        cycles(12);
+        START = 1'b1;  // held across the end of the wake
+      end
+    join
+    cycles(10);
+    START = 1'b0;
+    check(RST === 1'b0 && CLR === 1'b0, "armed after START in wake");
+    conversion(20.0, 14, 6.6, 1.0, 1'b0);
+
+    // ---- START while the ring runs: RST within 3 clock cycles although the clock was stopped
+    case_name = "START in the run, prompt";
+    do_start(1);
+    ring_n = 150;
+    ring_t = 6.6;
+    ring_w = 1.0;
+    hit();
+    #(300.0);
+    run_watch = 0;
+    check(DONE === 1'b0 && RST === 1'b0, "ring running");
+    cycles(1);
+    g0 = gclk_edges;
+    START = 1'b1;
+    fork
+      begin
+        wait (RST === 1'b1);
+        seen = 1;
+      end
+      begin
+        #(3 * tclk);
+        seen = 0;
+      end
+    join_any
+    disable fork;
+    check(seen, "START in the run raises RST within 3 clock cycles");
+    cycles(1);
+    START = 1'b0;
+    cycles(4);
+    check(PASS === 1'b0 && RST === 1'b0 && CLR === 1'b0 && DONE === 1'b0, "re-armed, ring cleared");
+    conversion(20.0, 19, 6.6, 1.0, 1'b0);
+
+    // ---- RST_N low while the ring runs (clock stopped): every output reset at once
+    case_name = "RST_N low in the run";
+    do_start(1);
+    ring_n = 150;
+    ring_t = 6.6;
+    ring_w = 1.0;
+    hit();
+    #(400.0);
+    run_watch = 0;
+    check(DONE === 1'b0, "ring running");
+    watch_x = 0;
+    RST_N = 1'b0;
+    #0.01;
+    count_unknown("right after RST_N fell in the run");
+    check_reset_outputs("right after RST_N fell in the run");
+    #(2.0);
+    check(PASS === 1'b0 && FIRED === 1'b0, "ring and former cleared");
+    power_up(4.7);
+    conversion(20.0, 21, 6.6, 1.0, 1'b0);
+
+    // ---- a one-sample glitch of the count >= 320 decode is not an early end
+    case_name = "320 decode glitch";
+    do_start(1);
+    cycles(3);
+    @(posedge CLK);
+    #(tclk - 0.5);
+`ifdef GATE_LEVEL
+    force dut.\u_ctrl.ge320_raw = 1'b1;
+    #(1.0);
+    release dut.\u_ctrl.ge320_raw ;
+`else
+    force dut.u_ctrl.ge320_raw = 1'b1;
+    #(1.0);
+    release dut.u_ctrl.ge320_raw;
+`endif
+    cycles(6);
+    check(DONE === 1'b0 && OVF === 1'b0 && CLR === 1'b0, "no early end on one sample of 320");
+    conversion(20.0, 8, 6.6, 1.0, 1'b0);
+
+    // ---- passes while armed before FIRED (R16): ERR
+    case_name = "stray passes then a conversion";
+    do_start(1);
+    #(20.0);
+    stray_passes(5, 6.6);
+    cycles(4);
+    check(ERR === 1'b1 && DONE === 1'b0, "ERR while armed after stray passes");
+    ring_n = 40;
+    hit();
+    wait_done(40 * 6.6 + 60 * tclk, seen);
+    check(seen, "DONE after stray passes and a conversion");
+    if (seen) check_end(1);
+    check(ERR === 1'b1 && OVF === 1'b0 && COUNT === 10'd45, $sformatf(
+          "ERR %b OVF %b COUNT %0d, expected 1 0 45", ERR, OVF, COUNT));
+    do_start(1);
+    check(ERR === 1'b0, "START clears the stray ERR");
+    conversion(20.0, 40, 6.6, 1.0, 1'b0);
+
+    case_name = "stray passes, no hit";
+    do_start(1);
+    #(20.0);
+    stray_passes(340, 6.6);
+    wait_done(100 * tclk, seen);
+    check(seen && DONE === 1'b1 && OVF === 1'b1 && ERR === 1'b1 && CLR === 1'b1, $sformatf(
+          "early end while armed: DONE %b OVF %b ERR %b CLR %b", DONE, OVF, ERR, CLR));
+    check(COUNT >= 320 && COUNT <= 325, $sformatf("early end while armed at COUNT %0d", COUNT));
+    do_start(1);
+    conversion(20.0, 7, 6.6, 1.0, 1'b0);
+
+    // A stray pass just before the hit: the synchronisers see FIRED first, the first-pass flop
+    // does not (R15, R16)
+    case_name = "stray pass at the hit, no pass after";
+    do_start(1);
+    #(20.0);
+    ring_n = 0;
+    PASS = 1'b1;
+    #(0.3) PASS = 1'b0;
+    #(0.2);
+    hit();
+    wait_done(40 * tclk, seen);
+    check(seen && ERR === 1'b1 && COUNT === 10'd1, $sformatf(
+          "DONE %b ERR %b COUNT %0d, expected 1 1 1", seen, ERR, COUNT));
+    if (seen) check_end(1);
+    case_name = "stray pass at the hit, passes after";
+    do_start(1);
+    #(20.0);
+    ring_n = 10;
+    PASS = 1'b1;
+    #(0.3) PASS = 1'b0;
+    #(0.2);
+    hit();
+    wait_done(10 * 6.6 + 40 * tclk, seen);
+    check(seen && ERR === 1'b1 && COUNT === 10'd11, $sformatf(
+          "DONE %b ERR %b COUNT %0d, expected 1 1 11", seen, ERR, COUNT));
+    if (seen) check_end(1);
+    do_start(1);
+    conversion(20.0, 10, 6.6, 1.0, 1'b0);
+
+    // ---- trim that lands: a = 40 - code ps. Trials 16 (D 84), 8 (63), 12 (71), 14 (77), 15 (80:
+    // a = 25 ps exactly, bit not kept), check at 14 (D 77)
+    case_name = "trim lands";
+    power_up(4.7);
+    code_kept  = 5'd3;
+    model_kind = 0;
+    model_a0   = 40;
+    l0         = loads_trial;
+    l1         = loads_input;
+    trim_run(-1, 0);
+    trim_verdict(12, {5'd16, 5'd8, 5'd12, 5'd14, 5'd15, 5'd14}, 1'b1, l0, l1, 14);
+    trim_release(1'b1, 14);
+    do_start(1);
+    check(TRIM_OK === 1'b1, "TRIM_OK kept across START");
+    conversion(20.0, 33, 6.6, 1.0, 1'b0);
+
+    // D set directly: 60 + code. Trials 16 (76), 24 (84), 20 (80), 18 (78), 19 (79); check 19
+    case_name = "trim lands, D = 60 + code";
+    do_start(1);
+    model_kind    = 1;
+    model_d0      = 60;
+    model_d_slope = 1;
+    l0            = loads_trial;
+    l1            = loads_input;
+    trim_run(-1, 0);
+    trim_verdict(12, {5'd16, 5'd24, 5'd20, 5'd18, 5'd19, 5'd19}, 1'b1, l0, l1, 19);
+    trim_release(1'b1, 19);
+
+    // Window edges: D 72 and 90 land, 71 and 91 do not
+    case_name = "trim at D 72";
+    model_d0      = 41;
+    l0            = loads_trial;
+    l1            = loads_input;
+    trim_run(-1, 0);
+    trim_verdict(12, {5'd16, 5'd24, 5'd28, 5'd30, 5'd31, 5'd31}, 1'b1, l0, l1, 31);
+    trim_release(1'b1, 31);
+    case_name = "trim at D 71";
+    code_kept     = 5'd7;
+    model_d0      = 40;
+    l0            = loads_trial;
+    l1            = loads_input;
+    trim_run(-1, 0);
+    trim_verdict(12, {5'd16, 5'd24, 5'd28, 5'd30, 5'd31, 5'd31}, 1'b0, l0, l1, 7);
+    trim_release(1'b0, 7);
+    case_name = "trim at D 90";
+    model_d0      = 90;
+    model_d_slope = 0;
+    l0            = loads_trial;
+    l1            = loads_input;
+    trim_run(-1, 0);
+    trim_verdict(12, {5'd16, 5'd8, 5'd4, 5'd2, 5'd1, 5'd0}, 1'b1, l0, l1, 0);
+    trim_release(1'b1, 0);
+    case_name = "trim at D 91";
+    code_kept     = 5'd7;
+    model_d0      = 91;
+    l0            = loads_trial;
+    l1            = loads_input;
+    trim_run(-1, 0);
+    trim_verdict(12, {5'd16, 5'd8, 5'd4, 5'd2, 5'd1, 5'd0}, 1'b0, l0, l1, 7);
+    trim_release(1'b0, 7);
+
+    // a never reaches the window: a = 45 - code / 2 has no code with D >= 72 (code 31: D 68)
+    case_name = "trim never in the window";
+    code_kept     = 5'd9;
+    model_kind    = 1;
+    model_d0      = 37;
+    model_d_slope = 1;
+    l0            = loads_trial;
+    l1            = loads_input;
+    trim_run(-1, 0);
+    trim_verdict(12, {5'd16, 5'd24, 5'd28, 5'd30, 5'd31, 5'd31}, 1'b0, l0, l1, 9);
+    trim_release(1'b0, 9);
+
+    // N' = N at the first trial: stop there
+    case_name = "trim with N' = N";
+    model_d0      = 0;
+    model_d_slope = 0;
+    l0            = loads_trial;
+    l1            = loads_input;
+    trim_run(-1, 0);
+    trim_verdict(2, {5'd16, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}, 1'b0, l0, l1, 9);
+    trim_release(1'b0, 9);
+    case_name = "trim with N' > N at the third trial";
+    model_d0      = 100;
+    model_d_slope = -5;  // D: 20 at 16, -20 at 24 (N' = 220)
+    l0            = loads_trial;
+    l1            = loads_input;
+    trim_run(-1, 0);
+    trim_verdict(4, {5'd16, 5'd24, 5'd0, 5'd0, 5'd0, 5'd0}, 1'b0, l0, l1, 9);
+    trim_release(1'b0, 9);
+
+    // Flags in a trial. A count over 300 means a too small: the bit is dropped and the search goes
+    // on. a = 30 - code: OVF at 16 (a 14 ps), then 8 (D 91), 4 (D 77, kept), 6 (D 84), 5 (D 80);
+    // the check at 4 lands.
+    case_name = "trim with OVF in a search step";
+    model_kind = 0;
+    model_a0   = 30;
+    l0         = loads_trial;
+    l1         = loads_input;
+    trim_run(-1, 0);
+    trim_verdict(12, {5'd16, 5'd8, 5'd4, 5'd6, 5'd5, 5'd4}, 1'b1, l0, l1, 4);
+    trim_release(1'b1, 4);
+    // a = 16 - code: the pulse never dies at 16 (the early end at 320 gives OVF), OVF at 8, 4 and
+    // 2, D 133 at 1, so the check at 0 (D 126) is outside the window
+    case_name = "trim with a pulse that never dies";
+    code_kept  = 5'd9;
+    model_a0   = 16;
+    l0         = loads_trial;
+    l1         = loads_input;
+    trim_run(-1, 0);
+    trim_verdict(12, {5'd16, 5'd8, 5'd4, 5'd2, 5'd1, 5'd0}, 1'b0, l0, l1, 9);
+    trim_release(1'b0, 9);
+    do_start(1);
+    conversion(20.0, 25, 6.6, 1.0, 1'b0);
+    // OVF in the check itself: with a = -code the pulse never dies at any code, so every bit is
+    // dropped and the check at 0 ends early at 320 with OVF
+    case_name = "trim with OVF in the check";
+    model_a0   = 0;
+    l0         = loads_trial;
+    l1         = loads_input;
+    trim_run(-1, 0);
+    trim_verdict(12, {5'd16, 5'd8, 5'd4, 5'd2, 5'd1, 5'd0}, 1'b0, l0, l1, 9);
+    check(CLR === 1'b1, "CLR held after the early end");
+    trim_release(1'b0, 9);
+    do_start(1);
+    conversion(20.0, 25, 6.6, 1.0, 1'b0);
+    // OVF in the check with D in the window: the count is not valid, so the trim fails
+    case_name = "trim with OVF in the check and D 80";
+    model_kind = 3;
+    l0         = loads_trial;
+    l1         = loads_input;
+    trim_run(-1, 0);
+    trim_verdict(12, {5'd16, 5'd8, 5'd4, 5'd2, 5'd1, 5'd0}, 1'b0, l0, l1, 9);
+    trim_release(1'b0, 9);
+    do_start(1);
+    conversion(20.0, 25, 6.6, 1.0, 1'b0);
+    case_name = "trim with the ring full";
+    model_kind = 2;
+    l0         = loads_trial;
+    l1         = loads_input;
+    trim_run(-1, 0);
+    trim_verdict(1, {5'd16, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}, 1'b0, l0, l1, 9);
+    trim_release(1'b0, 9);
+    do_start(1);
+    conversion(20.0, 26, 6.6, 1.0, 1'b0);
+
+    // ---- EN (RST_N) dropped in a trim: no LOAD, the latched code kept and back on the shrink leg
+    case_name = "RST_N low in a trim's run";
+    model_kind = 0;
+    model_a0   = 40;
+    l0         = loads_trial + loads_input;
+    trim_run(4, 1);
+    check(loads_trial + loads_input == l0, "no LOAD when RST_N falls in a trim");
+    check(code_kept == 9 && shrink_code == 9, "latched code kept, back on the shrink leg");
+    power_up(4.7);
+    check(code_kept == 9 && loads_trial + loads_input == l0, "no LOAD after the wake");
+    case_name = "RST_N low in a trim's settle";
+    trim_run(6, 2);
+    check(loads_trial + loads_input == l0, "no LOAD when RST_N falls in a trim's settle");
+    check(code_kept == 9 && shrink_code == 9, "latched code kept, back on the shrink leg");
+    power_up(4.7);
+    conversion(20.0, 27, 6.6, 1.0, 1'b0);
+
+    // ---- TRIM dropped in a trim: TRIM_ERR, no LOAD
+    case_name = "TRIM low in a trim's run";
+    l0 = loads_trial + loads_input;
+    trim_run(3, 3);
+    #(2 * tclk);
+    check(TRIM_ERR === 1'b1 && TRIM_OK === 1'b0 && TSEL === 1'b0 && TRIAL === 5'd0,
+          "TRIM low in the run: TRIM_ERR, TSEL and TRIAL low");
+    check(DONE === 1'b1 && trim_pulses == 4, "the conversion in hand ends, no more");
+    check(loads_trial + loads_input == l0 && code_kept == 9, "no LOAD, code kept");
+    do_start(1);
+    conversion(20.0, 28, 6.6, 1.0, 1'b0);
+    case_name = "TRIM low in a trim's settle";
+    trim_run(2, 4);
+    #(2 * tclk);
+    check(TRIM_ERR === 1'b1 && TSEL === 1'b0 && trim_pulses == 2, "TRIM low in the settle: TRIM_ERR");
+    wait_armed_plain(40 * tclk, seen);
+    check(seen && RST === 1'b0 && CLR === 1'b0, "armed after the abort, the re-arm in hand ended");
+    check(loads_trial + loads_input == l0 && code_kept == 9, "no LOAD, code kept");
+    conversion(20.0, 29, 6.6, 1.0, 1'b0);
+
+    // ---- CODE_WR and START in a trim: neither is taken
+    case_name = "CODE_WR and START in a trim";
+    do_start(1);
+    CODE_IN = 5'd22;
+    l0      = loads_trial;
+    l1      = loads_input;
+    trim_run(2, 5);
+    trim_verdict(12, {5'd16, 5'd8, 5'd12, 5'd14, 5'd15, 5'd14}, 1'b1, l0, l1, 14);
+    trim_release(1'b1, 14);
+    do_start(1);
+    l0 = loads_trial;
+    l1 = loads_input;
+    trim_run(4, 6);
+    trim_verdict(12, {5'd16, 5'd8, 5'd12, 5'd14, 5'd15, 5'd14}, 1'b1, l0, l1, 14);
+    trim_release(1'b1, 14);
+    // TRIM rising while a write's LOAD is high: loaded with TSEL low, TSEL high only after LOAD
+    // falls
+    case_name = "CODE_WR then TRIM";
+    code_kept = 5'd2;
+    l0        = loads_trial;
+    l1        = loads_input;
+    cycles(1);
+    CODE_WR = 1'b1;
+    cycles(1);
+    check(LOAD === 1'b1, "LOAD high one clock after CODE_WR");
+    TRIM    = 1'b1;
+    CODE_WR = 1'b0;
+    trim_run(-1, 0);
+    check(loads_input - l1 == 1, "the write before the trim loaded once");
+    trim_verdict(12, {5'd16, 5'd8, 5'd12, 5'd14, 5'd15, 5'd14}, 1'b1, l0, l1 + 1, 14);
+    trim_release(1'b1, 14);
+    CODE_IN = 5'd0;
+
+    // TRIM dropped while the trim's LOAD is high: LOAD ends first, then TSEL falls
+    case_name = "TRIM low with LOAD high";
+    do_start(1);
+    code_kept = 5'd2;
+    l0        = loads_trial;
+    l1        = loads_input;
+    fork
+      trim_run(-1, 0);
+      begin
+        wait (LOAD === 1'b1 && TSEL === 1'b1);
+        #(tclk / 4);
+        TRIM = 1'b0;
+      end
+    join
+    cycles(4);
+    check(loads_trial - l0 == 1 && loads_input == l1 && code_kept == 14, $sformatf(
+          "%0d LOADs with TSEL high, %0d low, code %0d: expected 1, 0, 14", loads_trial - l0,
+          loads_input - l1, code_kept));
+    check(TRIM_OK === 1'b1 && TRIM_ERR === 1'b0 && TSEL === 1'b0, "trim landed, TSEL low");
+
+    // ---- TRIM high through the wake: the trim starts once woken
+    case_name = "TRIM held from power-up";
+    reset_hold(4.7);
+    TRIM = 1'b1;
+    release_reset(tclk / 4);
+    l0 = loads_trial;
+    l1 = loads_input;
+    trim_run(-1, 0);
+    trim_verdict(12, {5'd16, 5'd8, 5'd12, 5'd14, 5'd15, 5'd14}, 1'b1, l0, l1, 14);
+    trim_release(1'b1, 14);
+    do_start(1);
+    conversion(20.0, 30, 6.6, 1.0, 1'b0);
+
+    // ---- TRIM raised while the ring runs: the trim starts once the conversion is over
+    case_name = "TRIM in a run";
+    do_start(1);
+    ring_n = 60;
+    ring_t = 6.6;
+    ring_w = 1.0;
+    hit();
+    #(100.0);
+    l0 = loads_trial;
+    l1 = loads_input;
+    fork
+      trim_run(-1, 0);
+      begin
+        wait_done(60 * 6.6 + 60 * tclk, seen);
+        check(seen && COUNT === 10'd60 && ERR === 1'b0 && run_edges == 0,
+              "conversion in hand ends undisturbed by TRIM");
+      end
+    join
+    trim_verdict(12, {5'd16, 5'd8, 5'd12, 5'd14, 5'd15, 5'd14}, 1'b1, l0, l1, 14);
+    trim_release(1'b1, 14);
+
     #(10 * tclk);
     $display("RESULT failures %0d unknown_outputs %0d gated_edges_per_conversion %0d", failures,
              unknown_outputs, edges_max);
@@ -641,7 +1351,7 @@ module tb_gurtick_logic;
 
   // A hung bench is a failure, never a pass.
   initial begin
-    #(200_000.0);
+    #(2_000_000.0);
     failures++;
     $display("FAIL: [%s] bench timed out", case_name);
     $display("RESULT failures %0d unknown_outputs %0d gated_edges_per_conversion %0d", failures,

@@ -8,6 +8,7 @@ export PLATFORM        = ihp-sg13g2
 
 export VERILOG_FILES = $(GURTICK_ROOT)/rtl/gurtick_count_front.sv \
                        $(GURTICK_ROOT)/rtl/gurtick_count_back.sv \
+                       $(GURTICK_ROOT)/rtl/gurtick_trim.sv \
                        $(GURTICK_ROOT)/rtl/gurtick_ctrl.sv \
                        $(GURTICK_ROOT)/rtl/gurtick_logic.sv
 export SYNTH_HDL_FRONTEND = slang

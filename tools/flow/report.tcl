@@ -1,10 +1,14 @@
-# Timing of the routed Gurtick logic at one corner, as sign-off reads it: one corner's Liberty
-# loaded, parasitics extracted from the routed layout with the platform's RC rules, the SDC (with
-# its 5% derate) read with the clock tree built, clocks propagated.
+# --------------------------------------------------------------------------------------------------
+# report.tcl: timing of the routed Gurtick logic at one corner
+# --------------------------------------------------------------------------------------------------
+# As sign-off reads it: one corner's Liberty loaded, parasitics extracted from the routed layout
+# with the platform's RC rules, the SDC (with its 5% derate) read with the clock tree built, clocks
+# propagated.
 # Environment: GURTICK_ODB (the routed database), GURTICK_SDC, GURTICK_LIB (the corner's Liberty),
 # GURTICK_RCX (RC rules), GURTICK_CORNER (name in the printed lines), GURTICK_SPEF (where the
 # extracted parasitics are written and read back).
-# Prints lines "FIGURE setup_slack_ns X" and "FIGURE hold_slack_ns X", then the worst paths.
+# Prints check_setup's warnings between "CHECK_SETUP begin" and "CHECK_SETUP end", lines
+# "FIGURE setup_slack_ns X" and "FIGURE hold_slack_ns X", then the worst paths.
 foreach v {GURTICK_ODB GURTICK_SDC GURTICK_LIB GURTICK_RCX GURTICK_CORNER GURTICK_SPEF} {
   if {![info exists ::env($v)] || $::env($v) eq ""} { error "report.tcl: $v is not set" }
 }
@@ -19,7 +23,10 @@ read_sdc $::env(GURTICK_SDC)
 set_propagated_clock [all_clocks]
 
 report_parasitic_annotation -report_unannotated
+# benches/flow/run.py reads what check_setup prints between these lines
+puts "CHECK_SETUP begin"
 check_setup -verbose
+puts "CHECK_SETUP end"
 
 # Worst slack in the user's unit (ns); a check with no constrained path has none to print.
 foreach {name side} {setup_slack_ns max hold_slack_ns min} {

@@ -67,17 +67,18 @@ synth_top() {
 # cells/gurtick.spice.
 FRONT_RTL="rtl/gurtick_count_front.sv"
 BACK_RTL="rtl/gurtick_count_back.sv"
+TRIM_RTL="rtl/gurtick_trim.sv"
 LOGIC_PORTS="CLK RST_N START FIRED PASS DONE_RAW TRIM CODE_WR RST CLR DONE OVF ERR LOAD TRIM_OK TRIM_ERR TSEL COUNT TRIAL"
 CTRL_PORTS="CLK RST_N START FIRED PASS DONE_RAW BIT0 PASSED TRIM CODE_WR RST CLR DONE OVF ERR LOAD TRIM_OK TRIM_ERR TSEL COUNT TRIAL"
 
 # whole logic: Icarus bench
-synth_top gurtick_logic "$FRONT_RTL $BACK_RTL rtl/gurtick_ctrl.sv rtl/gurtick_logic.sv" "$LOGIC_PORTS"
+synth_top gurtick_logic "$FRONT_RTL $BACK_RTL $TRIM_RTL rtl/gurtick_ctrl.sv rtl/gurtick_logic.sv" "$LOGIC_PORTS"
 # whole counter: runt bench
 synth_top gurtick_counter "$FRONT_RTL $BACK_RTL rtl/gurtick_counter.sv" "PASS CLR COUNT PASSED"
 # counter front: macro runs, on transistors
 synth_top gurtick_count_front "$FRONT_RTL" "PASS CLR BIT0 PASSED"
 # ctrl with counter bits 1 to 9: macro runs, co-simulated (or on transistors)
-synth_top gurtick_ctrl "$BACK_RTL rtl/gurtick_ctrl.sv" "$CTRL_PORTS"
+synth_top gurtick_ctrl "$BACK_RTL $TRIM_RTL rtl/gurtick_ctrl.sv" "$CTRL_PORTS"
 
 # ---- co-simulated ctrl ---------------------------------------------------------------------------
 # One input and one output vector around the gate-level ctrl. -s names the wrapper as the only
