@@ -4,12 +4,12 @@
 * ---- Supplies and bias ---------------------------------------------------------------------------
 VA    vdda  0     {vdd}
 VD    vddd  0     {vddd}
-* VBN from the ring's diode, fed 10 uA by a PMOS-output source on its own supply
+* VBN from a replica of the ring's NMOS starver density, fed 10 uA by a PMOS-output source
 VR    vref  0     {vdd}
 IREFB rg    0     10u
 XMR1  rg    rg    vref vref sg13_lv_pmos w=4u l=2u
 XMR2  vbn   rg    vref vref sg13_lv_pmos w=4u l=2u
-XND   vbn   vbn   0    0    sg13_lv_nmos w=2u l=1u
+XND   vbn   vbn   0    0    sg13_lv_nmos w=1u l=4u
 XCRG  rg    0     cparasitic c=20f
 * the VBN line's decoupling in the macro
 XCBN  vbn   0     cparasitic c=400f

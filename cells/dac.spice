@@ -1,151 +1,225 @@
-* dac: bias of the ring legs (VBN, VBP) and the code-set shrink leg (VBS), mirrored from IREF,
-* with the 5-bit trim code kept in latches on the always-on VDDA.
-* Currents at IREF = 10 uA: VBN diode 10 uA (4 units of 2.5 uA), VBP leg 5 uA, unit-reference leg
-* about 1.6 uA, VBS leg 2.5 uA plus code x about 100 nA. The shrink element mirrors VBS 4.28:1.
-* Code latches: written by LOAD only while PD is low; the shrink leg follows T[4:0] while TRIM is
-* high and PD low, else the latched code, so a power-down mid-trim falls back to the kept code.
-* CODE[4:0] reads the latches back.
+* ----------------------------------------------------------------------------------------------
+* dac.spice: driven ring bias, steered trim currents, code latches
+* ----------------------------------------------------------------------------------------------
 
+* ---- Gates ------------------------------------------------------------------------------------
 .subckt dac_inv A Y VDD VSS
-XP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u   $ small logic inverter: 2x NMOS width for a centred trip point
-XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u             $ NMOS of the small inverter: minimum practical width
+XP     Y    A      VDD     VDD     sg13_lv_pmos w=0.6u  l=0.13u  $ 2x the NMOS width: centred trip point
+XN     Y    A      VSS     VSS     sg13_lv_nmos w=0.3u  l=0.13u  $ minimum practical width
 .ends dac_inv
 
+* keeper: the latch's feedback, overdriven by a write gate
+.subckt dac_keep A Y VDD VSS
+XP     Y    A      VDD     VDD     sg13_lv_pmos w=0.15u l=1u     $ weak: a write gate beats it about 10 to 1
+XN     Y    A      VSS     VSS     sg13_lv_nmos w=0.15u l=1u     $ weak
+.ends dac_keep
+
 .subckt dac_nand2 A B Y VDD VSS
-XP1 Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ parallel pull-ups
-XP2 Y B VDD VDD sg13_lv_pmos w=0.6u l=0.13u            $ NAND2 pull-up, as XP1
-XN1 Y A m VSS sg13_lv_nmos w=0.6u l=0.13u    $ series pull-downs, 2x width for equal strength
-XN2 m B VSS VSS sg13_lv_nmos w=0.6u l=0.13u            $ NAND2 series pull-down, as XN1
+XP1    Y    A      VDD     VDD     sg13_lv_pmos w=0.6u  l=0.13u  $ parallel pull-up
+XP2    Y    B      VDD     VDD     sg13_lv_pmos w=0.6u  l=0.13u  $ parallel pull-up
+XN1    Y    A      m       VSS     sg13_lv_nmos w=0.6u  l=0.13u  $ series pull-down: 2x for the stack
+XN2    m    B      VSS     VSS     sg13_lv_nmos w=0.6u  l=0.13u  $ series pull-down
 .ends dac_nand2
 
-* transmission gate: on while G high (GB low)
+.subckt dac_nor2 A B Y VDD VSS
+XP1    m    A      VDD     VDD     sg13_lv_pmos w=0.6u  l=0.13u  $ series pull-up
+XP2    Y    B      m       VDD     sg13_lv_pmos w=0.6u  l=0.13u  $ series pull-up
+XN1    Y    A      VSS     VSS     sg13_lv_nmos w=0.3u  l=0.13u  $ parallel pull-down
+XN2    Y    B      VSS     VSS     sg13_lv_nmos w=0.3u  l=0.13u  $ parallel pull-down
+.ends dac_nor2
+
+* transmission gate: on while G is high and GB low
 .subckt dac_tg A B G GB VDD VSS
-XN A G B VSS sg13_lv_nmos w=0.3u l=0.13u     $ minimum switch: it drives only a gate
-XP A GB B VDD sg13_lv_pmos w=0.6u l=0.13u              $ transmission-gate PMOS: 2x the NMOS width
+XN     A    G      B       VSS     sg13_lv_nmos w=0.3u  l=0.13u  $ minimum switch: it drives a gate
+XP     A    GB     B       VDD     sg13_lv_pmos w=0.6u  l=0.13u  $ 2x the NMOS width
 .ends dac_tg
 
-* D latch: transparent while G high, holds while G low; Q is the inverse of D.
-.subckt dac_latch D G GB Q VDD VSS
-XT1 D qb_in G GB VDD VSS dac_tg
-XI1 qb_in Q VDD VSS dac_inv                   $ forward inverter
-XI2 Q qfb VDD VSS dac_inv                     $ feedback inverter
-XT2 qfb qb_in GB G VDD VSS dac_tg             $ feedback closes while G is low
-.ends dac_latch
+* ---- Dac --------------------------------------------------------------------------------------
+.subckt dac IREF PD CLR TRIM C0 C1 C2 C3 C4 T0 T1 T2 T3 T4 LOAD CODE0 CODE1 CODE2 CODE3 CODE4
++ VBN VBNS VBP VBPS VBSN VBSP VDDA VDDA_SW VSS
 
-.subckt dac IREF PD TRIM C0 C1 C2 C3 C4 T0 T1 T2 T3 T4 LOAD CODE0 CODE1 CODE2 CODE3 CODE4 VBN VBP VBS VDDA VDDA_SW VSS
-* ---- always-on part on VDDA: write gate and code latches ----
-XPDB PD pdb VDDA VSS dac_inv                  $ PDB = not PD, on VDDA
-XGN LOAD pdb gb VDDA VSS dac_nand2            $ latch gate only while PD is low
-XGI gb g VDDA VSS dac_inv
-XCI0 C0 cb0 VDDA VSS dac_inv        $ data buffer: the latch stores the inverse, so invert first
-XL0 cb0 g gb q0 VDDA VSS dac_latch      $ Q = C0 (the latch inverts its data)
-XR0 q0 cr0 VDDA VSS dac_inv         $ readback buffer, first inverter
-XRB0 cr0 CODE0 VDDA VSS dac_inv      $ readback: CODE0 = the latched bit
-XCI1 C1 cb1 VDDA VSS dac_inv        $ data buffer: the latch stores the inverse, so invert first
-XL1 cb1 g gb q1 VDDA VSS dac_latch      $ Q = C1 (the latch inverts its data)
-XR1 q1 cr1 VDDA VSS dac_inv         $ readback buffer, first inverter
-XRB1 cr1 CODE1 VDDA VSS dac_inv      $ readback: CODE1 = the latched bit
-XCI2 C2 cb2 VDDA VSS dac_inv        $ data buffer: the latch stores the inverse, so invert first
-XL2 cb2 g gb q2 VDDA VSS dac_latch      $ Q = C2 (the latch inverts its data)
-XR2 q2 cr2 VDDA VSS dac_inv         $ readback buffer, first inverter
-XRB2 cr2 CODE2 VDDA VSS dac_inv      $ readback: CODE2 = the latched bit
-XCI3 C3 cb3 VDDA VSS dac_inv        $ data buffer: the latch stores the inverse, so invert first
-XL3 cb3 g gb q3 VDDA VSS dac_latch      $ Q = C3 (the latch inverts its data)
-XR3 q3 cr3 VDDA VSS dac_inv         $ readback buffer, first inverter
-XRB3 cr3 CODE3 VDDA VSS dac_inv      $ readback: CODE3 = the latched bit
-XCI4 C4 cb4 VDDA VSS dac_inv        $ data buffer: the latch stores the inverse, so invert first
-XL4 cb4 g gb q4 VDDA VSS dac_latch      $ Q = C4 (the latch inverts its data)
-XR4 q4 cr4 VDDA VSS dac_inv         $ readback buffer, first inverter
-XRB4 cr4 CODE4 VDDA VSS dac_inv      $ readback: CODE4 = the latched bit
-* ---- switched part on VDDA_SW: code selector and switch drivers ----
-XSA TRIM pdbs sel_b VDDA_SW VSS dac_nand2       $ SEL = TRIM and not PD
-XSI sel_b sel VDDA_SW VSS dac_inv
-XPS PD pdbs VDDA_SW VSS dac_inv
-XMT0 T0 e0 sel sel_b VDDA_SW VSS dac_tg     $ trial bit while SEL
-XML0 q0 e0 sel_b sel VDDA_SW VSS dac_tg    $ latched bit otherwise
-XD0 e0 swb0 VDDA_SW VSS dac_inv          $ switch drive: low turns the unit group on
-XMT1 T1 e1 sel sel_b VDDA_SW VSS dac_tg     $ trial bit while SEL
-XML1 q1 e1 sel_b sel VDDA_SW VSS dac_tg    $ latched bit otherwise
-XD1 e1 swb1 VDDA_SW VSS dac_inv          $ switch drive: low turns the unit group on
-XMT2 T2 e2 sel sel_b VDDA_SW VSS dac_tg     $ trial bit while SEL
-XML2 q2 e2 sel_b sel VDDA_SW VSS dac_tg    $ latched bit otherwise
-XD2 e2 swb2 VDDA_SW VSS dac_inv          $ switch drive: low turns the unit group on
-XMT3 T3 e3 sel sel_b VDDA_SW VSS dac_tg     $ trial bit while SEL
-XML3 q3 e3 sel_b sel VDDA_SW VSS dac_tg    $ latched bit otherwise
-XD3 e3 swb3 VDDA_SW VSS dac_inv          $ switch drive: low turns the unit group on
-XMT4 T4 e4 sel sel_b VDDA_SW VSS dac_tg     $ trial bit while SEL
-XML4 q4 e4 sel_b sel VDDA_SW VSS dac_tg    $ latched bit otherwise
-XD4 e4 swb4 VDDA_SW VSS dac_inv          $ switch drive: low turns the unit group on
-* ---- mirrors ----
-XSWI IREF pdb VBN VSS sg13_lv_nmos w=2u l=0.13u   $ IREF opens in power-down; wide for a small drop at 10 uA
-XDN1 VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=1u  $ VBN diode unit (4 x 2.5 uA, 5 uA/um at L=1 um: gm/ID 10.1, VGS 0.42 V, tables/gmid_nmos_typical.csv)
-XDN2 VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=1u          $ VBN diode unit, as XDN1
-XDN3 VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=1u          $ VBN diode unit, as XDN1
-XDN4 VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=1u          $ VBN diode unit, as XDN1
-XMP1 VBP VBN VSS VSS sg13_lv_nmos w=0.5u l=1u  $ VBP leg: 2 units of 2.5 uA = 5 uA
-XMP2 VBP VBN VSS VSS sg13_lv_nmos w=0.5u l=1u          $ VBP leg unit, as XMP1
-XDP VBP VBP VDDA_SW VDDA_SW sg13_lv_pmos w=3u l=1u   $ VBP diode: 5 uA (1.7 uA/um at L=1 um: gm/ID 9.7, tables/gmid_pmos_typical.csv)
-XMU VBU VBN VSS VSS sg13_lv_nmos w=0.64u l=2u     $ unit-reference leg: 0.64x a VBN unit's w/l gives about 1.6 uA
-XDU0 VBU VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ unit-reference diode 1 of 16: about 100 nA each (0.33 uA/um at L=1 um: gm/ID 17, weak inversion, tables/gmid_pmos_typical.csv); small, so VBU settles in tens of ns
-XDU1 VBU VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ unit-reference diode 2 of 16: about 100 nA each; small, so VBU settles in tens of ns
-XDU2 VBU VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ unit-reference diode 3 of 16: about 100 nA each; small, so VBU settles in tens of ns
-XDU3 VBU VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ unit-reference diode 4 of 16: about 100 nA each; small, so VBU settles in tens of ns
-XDU4 VBU VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ unit-reference diode 5 of 16: about 100 nA each; small, so VBU settles in tens of ns
-XDU5 VBU VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ unit-reference diode 6 of 16: about 100 nA each; small, so VBU settles in tens of ns
-XDU6 VBU VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ unit-reference diode 7 of 16: about 100 nA each; small, so VBU settles in tens of ns
-XDU7 VBU VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ unit-reference diode 8 of 16: about 100 nA each; small, so VBU settles in tens of ns
-XDU8 VBU VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ unit-reference diode 9 of 16: about 100 nA each; small, so VBU settles in tens of ns
-XDU9 VBU VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ unit-reference diode 10 of 16: about 100 nA each; small, so VBU settles in tens of ns
-XDU10 VBU VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ unit-reference diode 11 of 16: about 100 nA each; small, so VBU settles in tens of ns
-XDU11 VBU VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ unit-reference diode 12 of 16: about 100 nA each; small, so VBU settles in tens of ns
-XDU12 VBU VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ unit-reference diode 13 of 16: about 100 nA each; small, so VBU settles in tens of ns
-XDU13 VBU VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ unit-reference diode 14 of 16: about 100 nA each; small, so VBU settles in tens of ns
-XDU14 VBU VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ unit-reference diode 15 of 16: about 100 nA each; small, so VBU settles in tens of ns
-XDU15 VBU VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ unit-reference diode 16 of 16: about 100 nA each; small, so VBU settles in tens of ns
-XU0_0 g0 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 0 unit 1 of 1: same device as a reference unit
-XS0 g0 swb0 VBS VDDA_SW sg13_lv_pmos w=0.5u l=0.13u  $ bit 0 switch: minimum, carries at most 100 nA
-XU1_0 g1 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 1 unit 1 of 2: same device as a reference unit
-XU1_1 g1 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 1 unit 2 of 2: same device as a reference unit
-XS1 g1 swb1 VBS VDDA_SW sg13_lv_pmos w=0.5u l=0.13u  $ bit 1 switch: minimum, carries at most 200 nA
-XU2_0 g2 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 2 unit 1 of 4: same device as a reference unit
-XU2_1 g2 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 2 unit 2 of 4: same device as a reference unit
-XU2_2 g2 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 2 unit 3 of 4: same device as a reference unit
-XU2_3 g2 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 2 unit 4 of 4: same device as a reference unit
-XS2 g2 swb2 VBS VDDA_SW sg13_lv_pmos w=0.5u l=0.13u  $ bit 2 switch: minimum, carries at most 400 nA
-XU3_0 g3 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 3 unit 1 of 8: same device as a reference unit
-XU3_1 g3 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 3 unit 2 of 8: same device as a reference unit
-XU3_2 g3 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 3 unit 3 of 8: same device as a reference unit
-XU3_3 g3 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 3 unit 4 of 8: same device as a reference unit
-XU3_4 g3 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 3 unit 5 of 8: same device as a reference unit
-XU3_5 g3 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 3 unit 6 of 8: same device as a reference unit
-XU3_6 g3 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 3 unit 7 of 8: same device as a reference unit
-XU3_7 g3 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 3 unit 8 of 8: same device as a reference unit
-XS3 g3 swb3 VBS VDDA_SW sg13_lv_pmos w=0.5u l=0.13u  $ bit 3 switch: minimum, carries at most 800 nA
-XU4_0 g4 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 4 unit 1 of 16: same device as a reference unit
-XU4_1 g4 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 4 unit 2 of 16: same device as a reference unit
-XU4_2 g4 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 4 unit 3 of 16: same device as a reference unit
-XU4_3 g4 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 4 unit 4 of 16: same device as a reference unit
-XU4_4 g4 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 4 unit 5 of 16: same device as a reference unit
-XU4_5 g4 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 4 unit 6 of 16: same device as a reference unit
-XU4_6 g4 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 4 unit 7 of 16: same device as a reference unit
-XU4_7 g4 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 4 unit 8 of 16: same device as a reference unit
-XU4_8 g4 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 4 unit 9 of 16: same device as a reference unit
-XU4_9 g4 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 4 unit 10 of 16: same device as a reference unit
-XU4_10 g4 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 4 unit 11 of 16: same device as a reference unit
-XU4_11 g4 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 4 unit 12 of 16: same device as a reference unit
-XU4_12 g4 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 4 unit 13 of 16: same device as a reference unit
-XU4_13 g4 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 4 unit 14 of 16: same device as a reference unit
-XU4_14 g4 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 4 unit 15 of 16: same device as a reference unit
-XU4_15 g4 VBU VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ bit 4 unit 16 of 16: same device as a reference unit
-XS4 g4 swb4 VBS VDDA_SW sg13_lv_pmos w=0.5u l=0.13u  $ bit 4 switch: minimum, carries at most 1600 nA
-XUD1 VDDA_SW VDDA_SW VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ dummy unit at the array edge, off
-XUD2 VDDA_SW VDDA_SW VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=1u  $ dummy unit at the array edge, off
-XMB VBS VBP VDDA_SW VDDA_SW sg13_lv_pmos w=1.5u l=1u   $ VBS base: 0.5x the VBP diode, about 2.5 uA: a near 60 ps at code 0
-XDS VBS VBS VSS VSS sg13_lv_nmos w=0.5u l=1u      $ VBS diode: a unit NMOS; the shrink starver is 4.28x it
-XCBN VBN VSS cparasitic c=10f                     $ bias wire estimate: VBN runs along the twelve stages
-XCBP VBP VSS cparasitic c=10f                     $ bias wire estimate: VBP runs along the twelve stages
-XCBS VBS VSS cparasitic c=3f                      $ bias wire estimate: VBS to the shrink element
-XKN VBN VSS cap_cmim w=16u l=16u                $ 384 fF: holds VBN against the starvers' gate kick; IREF charges it in about 20 ns at wake
-XKP VBP VSS cap_cmim w=20u l=20u                $ 600 fF to VSS: at wake VBP starts low and the diode pulls it up at once (a cap to VDDA_SW made VBP slew down for 165 ns)
-XKS VBS VSS cap_cmim w=14u l=14u                $ 294 fF: the shrink starver's kick moved VBS by 40 mV with 3 fF; charged in about 40 ns at wake
+* ---- always on (VDDA): write gates ----
+XPDB   PD   pdb    VDDA VSS dac_inv                              $ pdb = not PD
+XLN    LOAD pdb    nl   VDDA VSS dac_nand2                       $ write only while PD is low
+XLI    nl   l      VDDA VSS dac_inv
+XTI    TRIM trimb  VDDA VSS dac_inv
+XGTN   l    TRIM   gtb  VDDA VSS dac_nand2                       $ write T while TRIM is high
+XGTI   gtb  gt     VDDA VSS dac_inv
+XGCN   l    trimb  gcb  VDDA VSS dac_nand2                       $ write C otherwise
+XGCI   gcb  gc     VDDA VSS dac_inv
+
+* ---- always on (VDDA): code latches and isolation ----
+* s holds the bit. The isolation NOR puts 0 on CODE while PD is high, so no kept 1 reaches the
+* unpowered VDDA_SW side; while EN is high it is the readback.
+XWT0   T0   s0     gt   gtb  VDDA VSS dac_tg                   $ trial code in
+XWC0   C0   s0     gc   gcb  VDDA VSS dac_tg                   $ CODE_IN in
+XLA0   s0   sb0    VDDA VSS dac_inv                         $ latch forward
+XLB0   sb0  s0     VDDA VSS dac_keep                        $ latch keeper
+XIS0   sb0  PD     CODE0 VDDA VSS dac_nor2                    $ isolation gate and readback
+XWT1   T1   s1     gt   gtb  VDDA VSS dac_tg                   $ trial code in
+XWC1   C1   s1     gc   gcb  VDDA VSS dac_tg                   $ CODE_IN in
+XLA1   s1   sb1    VDDA VSS dac_inv                         $ latch forward
+XLB1   sb1  s1     VDDA VSS dac_keep                        $ latch keeper
+XIS1   sb1  PD     CODE1 VDDA VSS dac_nor2                    $ isolation gate and readback
+XWT2   T2   s2     gt   gtb  VDDA VSS dac_tg                   $ trial code in
+XWC2   C2   s2     gc   gcb  VDDA VSS dac_tg                   $ CODE_IN in
+XLA2   s2   sb2    VDDA VSS dac_inv                         $ latch forward
+XLB2   sb2  s2     VDDA VSS dac_keep                        $ latch keeper
+XIS2   sb2  PD     CODE2 VDDA VSS dac_nor2                    $ isolation gate and readback
+XWT3   T3   s3     gt   gtb  VDDA VSS dac_tg                   $ trial code in
+XWC3   C3   s3     gc   gcb  VDDA VSS dac_tg                   $ CODE_IN in
+XLA3   s3   sb3    VDDA VSS dac_inv                         $ latch forward
+XLB3   sb3  s3     VDDA VSS dac_keep                        $ latch keeper
+XIS3   sb3  PD     CODE3 VDDA VSS dac_nor2                    $ isolation gate and readback
+XWT4   T4   s4     gt   gtb  VDDA VSS dac_tg                   $ trial code in
+XWC4   C4   s4     gc   gcb  VDDA VSS dac_tg                   $ CODE_IN in
+XLA4   s4   sb4    VDDA VSS dac_inv                         $ latch forward
+XLB4   sb4  s4     VDDA VSS dac_keep                        $ latch keeper
+XIS4   sb4  PD     CODE4 VDDA VSS dac_nor2                    $ isolation gate and readback
+
+* ---- switched (VDDA_SW): code selector ----
+XSN    TRIM pdb    selb VDDA_SW VSS dac_nand2                    $ sel = TRIM and not PD
+XSI    selb sel    VDDA_SW VSS dac_inv
+XMT0   T0   e0     sel  selb VDDA_SW VSS dac_tg                $ trial bit while sel
+XML0   CODE0 e0    selb sel  VDDA_SW VSS dac_tg                $ latched bit otherwise
+XEI0   e0   eb0    VDDA_SW VSS dac_inv
+XMT1   T1   e1     sel  selb VDDA_SW VSS dac_tg                $ trial bit while sel
+XML1   CODE1 e1    selb sel  VDDA_SW VSS dac_tg                $ latched bit otherwise
+XEI1   e1   eb1    VDDA_SW VSS dac_inv
+XMT2   T2   e2     sel  selb VDDA_SW VSS dac_tg                $ trial bit while sel
+XML2   CODE2 e2    selb sel  VDDA_SW VSS dac_tg                $ latched bit otherwise
+XEI2   e2   eb2    VDDA_SW VSS dac_inv
+XMT3   T3   e3     sel  selb VDDA_SW VSS dac_tg                $ trial bit while sel
+XML3   CODE3 e3    selb sel  VDDA_SW VSS dac_tg                $ latched bit otherwise
+XEI3   e3   eb3    VDDA_SW VSS dac_inv
+XMT4   T4   e4     sel  selb VDDA_SW VSS dac_tg                $ trial bit while sel
+XML4   CODE4 e4    selb sel  VDDA_SW VSS dac_tg                $ latched bit otherwise
+XEI4   e4   eb4    VDDA_SW VSS dac_inv
+
+* ---- switched (VDDA_SW): wake timing ----
+* Two windows start when PD falls: a short one (about 20 ns at typical) that pulls the reference
+* and VBP towards their fast sides, and the boost (about 300 ns), which holds the wake helpers on.
+* CLR no longer boosts: the controller raises it at every re-arm, and a re-boost moved the lines
+* shortly before the next hit.
+XWR    VDDA_SW tq  VSS     rhigh    w=0.5u l=38u                 $ window: 38 um long for about 20 ns with 0.29 pF; the ring's gate RC is rhigh too
+XWC    tq   VSS    cap_cmim w=14u l=14u                          $ window cap: 0.29 pF
+XWD    tq   PD     VSS     VSS     sg13_lv_nmos w=0.3u  l=0.13u  $ window reset in power-down
+XWI    tq   pre    VDDA_SW VSS dac_inv                           $ pre: high during the window
+XWB    pre  preb   VDDA_SW VSS dac_inv
+XTC    tm   VSS    cap_cmim w=18.3u l=18.3u                      $ boost timer cap: 0.5 pF
+XTP    tm   preb   VDDA_SW VDDA_SW sg13_lv_pmos w=1u    l=0.13u  $ timer charged in the window
+XTN    tm   nref   VSS     VSS     sg13_lv_nmos w=0.35u l=12u    $ 1 uA from the N replica: 0.5 pF over 0.6 V in about 300 ns
+XBI    tm   boostb VDDA_SW VSS dac_inv                           $ boost while the timer is above the trip point
+XBB    boostb boost VDDA_SW VSS dac_inv
+
+* ---- references ----
+* Replicas at the ring starvers' gate voltage (NMOS w 7 um l 4 um at 70 uA, PMOS w 16 um l 3 um
+* at 50 uA; cells/ring.spice). A narrow replica at the same current per um sat 30 mV (N) and
+* 68 mV (P) off the starver, so each replica's geometry was picked by a DC sweep of W and L.
+XSWI   IREF PD     nref    VDDA    sg13_lv_pmos w=2u    l=0.13u  $ IREF opens in power-down; PMOS, since nref sits at 0.70 V
+XRN    nref nref   VSS     VSS     sg13_lv_nmos w=3u    l=12u    $ N replica at 10 uA: within 1, 6, 3 mV of the starver (typ, slow, fast)
+XRP    vbpr vbpr   VDDA_SW VDDA_SW sg13_lv_pmos w=1.5u  l=8u     $ P replica at 2 uA: within 3 mV of the starver at all three corners
+XMD    vbpr nref   VSS     VSS     sg13_lv_nmos w=0.65u l=12u    $ 2 uA into the P replica
+XMB    pt   nref   VSS     VSS     sg13_lv_nmos w=0.35u l=12u    $ 1 uA into pt: at w 0.3 um the trim legs ran 13 % low
+XPT    pt   pt     VDDA_SW VDDA_SW sg13_lv_pmos w=2u    l=1u     $ 0.5 uA/um: gm/ID 12, low saturation voltage for tails and units
+* IREF alone took nref up in about 60 ns. In the window a pull-up drives nref above its value,
+* so the diode and every mirror of it settle from the fast (over-driven) side.
+XPRE   nref preb   VDDA_SW VDDA_SW sg13_lv_pmos w=0.5u  l=1u     $ nref pull-up in the window: +60 mV at 50 ns, typical; l 2 um left fast 140 mV short at 40 ns
+
+* ---- VBN amplifier: unity buffer of the N replica, the line is its load ----
+* VBNS and VBPS sense the lines at the ring (the macro ties them to VBN and VBP); the stability
+* bench breaks the loop there.
+XNA1   dn   nref   tn      VSS     sg13_lv_nmos w=3u    l=1u     $ pair: weak inversion idle
+XNA2   VBN  VBNS   tn      VSS     sg13_lv_nmos w=3u    l=1u     $ pair
+XNL1   dn   dn     VDDA_SW VDDA_SW sg13_lv_pmos w=2u    l=1u     $ mirror: the helper is 32 copies, so kept small
+XNL2   VBN  dn     VDDA_SW VDDA_SW sg13_lv_pmos w=2u    l=1u     $ mirror
+XNT1   tn   nref   VSS     VSS     sg13_lv_nmos w=0.5u  l=12u    $ idle tail: 1.6 uA straight from the N replica
+* The ring's local 50 kohm per stage make the line's load resistive above 17 MHz (4.2 kohm for
+* twelve): the output cap keeps the loop's crossing on a capacitive load.
+XNCO   VBN  VSS    cap_cmim w=18.3u l=18.3u                      $ output cap: 0.5 pF
+
+* ---- VBP amplifier: unity buffer of the P replica ----
+XPA1   dp   vbpr   tp      VDDA_SW sg13_lv_pmos w=4u    l=1u     $ pair: the helper is 32 copies on the replica, so kept small
+XPA2   VBP  VBPS   tp      VDDA_SW sg13_lv_pmos w=4u    l=1u     $ pair
+XPL1   dp   dp     VSS     VSS     sg13_lv_nmos w=1u    l=1u     $ mirror
+XPL2   VBP  dp     VSS     VSS     sg13_lv_nmos w=1u    l=1u     $ mirror
+XPT1   tp   pt     VDDA_SW VDDA_SW sg13_lv_pmos w=5u    l=1u     $ idle tail: 2.5 uA, 2.5x pt
+XPCO   VBP  VDDA_SW cap_cmim w=25.8u l=25.8u                     $ output cap: 1 pF; without it the boosted loop crossed at 2.2 GHz with 34 deg
+* VBP starts at the rail, 0.83 V from its value, and the gates lag behind their local RC. In the
+* window the line is pulled to VSS, which brings the gates most of the way in about 20 ns.
+XPDL   VBP  pre    VSS     VSS     sg13_lv_nmos w=1u    l=0.13u  $ VBP pull-down in the window
+
+* ---- wake helpers ----
+* Each helper is 32 copies of its idle amplifier, fingers and current per finger alike, so its
+* equilibrium is the idle one's; a boosted tail scaled from the idle one had moved it by 5 to
+* 11 mV. A helper reaches the line and its sense only through gates that open with the boost, so
+* its release leaves its own nodes behind. Tails come from resistor biases, which start at once;
+* the N replica is too slow and too loaded to feed them.
+XNBR   nbr  nb     VSS     rhigh    w=0.5u l=24u                 $ N helper bias: about 10 uA
+XNBS   nbr  boostb VDDA_SW VDDA_SW sg13_lv_pmos w=1u    l=0.13u  $ bias switch
+XNBD   nb   nb     VSS     VSS     sg13_lv_nmos w=2u    l=1u     $ bias diode
+XPBR   pbr  pb     VSS     rhigh    w=0.5u l=24u                 $ P helper bias: about 10 uA
+XPBS   pbr  boost  VSS     VSS     sg13_lv_nmos w=1u    l=0.13u  $ bias switch
+XPBD   pb   pb     VDDA_SW VDDA_SW sg13_lv_pmos w=4u    l=1u     $ bias diode
+XNH1   dnh  nref   tnh     VSS     sg13_lv_nmos w=96u   l=1u ng=32   $ N helper pair: 32x XNA1
+XNH2   onh  snh    tnh     VSS     sg13_lv_nmos w=96u   l=1u ng=32   $ N helper pair
+XNHL1  dnh  dnh    VDDA_SW VDDA_SW sg13_lv_pmos w=64u   l=1u ng=32   $ N helper mirror: 32x XNL1
+XNHL2  onh  dnh    VDDA_SW VDDA_SW sg13_lv_pmos w=64u   l=1u ng=32   $ N helper mirror
+XNHT   tnh  nb     VSS     VSS     sg13_lv_nmos w=10u   l=1u ng=5    $ N helper tail: about 50 uA, 32x the idle tail
+XNHO   onh  VBN    boost boostb VDDA_SW VSS dac_tg               $ N helper output gate
+XNHS   snh  VBNS   boost boostb VDDA_SW VSS dac_tg               $ N helper sense gate
+* The P helper follows its own replica, four copies of XRP fed by four copies of XMD: its
+* 128 um pair on vbpr itself left the P replica 350 mV short at 100 ns.
+XRPH   vbprh vbprh VDDA_SW VDDA_SW sg13_lv_pmos w=6u    l=8u ng=4    $ P helper replica: 4x XRP
+XMDH   smh  nref   VSS     VSS     sg13_lv_nmos w=2.6u  l=12u ng=4   $ 4x XMD: 8 uA
+XSMH   smh  boost  vbprh   VSS     sg13_lv_nmos w=4u    l=0.13u      $ drain-side switch: on the source it cost 3 mV of replica voltage
+XRPS   vbprh vbpr  boost boostb VDDA_SW VSS dac_tg               $ joins the replicas while boosted
+XRPD   vbprh pre   VSS     VSS     sg13_lv_nmos w=0.3u  l=0.5u   $ replica pull-down in the window
+XPH1   dph  vbprh  tph     VDDA_SW sg13_lv_pmos w=128u  l=1u ng=32   $ P helper pair: 32x XPA1
+XPH2   oph  sph    tph     VDDA_SW sg13_lv_pmos w=128u  l=1u ng=32   $ P helper pair
+XPHL1  dph  dph    VSS     VSS     sg13_lv_nmos w=32u   l=1u ng=32   $ P helper mirror: 32x XPL1
+XPHL2  oph  dph    VSS     VSS     sg13_lv_nmos w=32u   l=1u ng=32   $ P helper mirror
+XPHT   tph  pb     VDDA_SW VDDA_SW sg13_lv_pmos w=32u   l=1u ng=8    $ P helper tail: about 80 uA, 32x the idle tail
+XPHO   oph  VBP    boost boostb VDDA_SW VSS dac_tg               $ P helper output gate
+XPHS   sph  VBPS   boost boostb VDDA_SW VSS dac_tg               $ P helper sense gate
+* Off, the helpers' inner nodes are held at their off levels: left floating, the operating point
+* with the boost off failed to converge at slow.
+* tnh has no keeper: held at VSS, it let the helper pair run 80 uA from dnh at idle.
+XKNB   nb   boostb VSS     VSS     sg13_lv_nmos w=0.3u  l=0.13u  $ N bias off
+XKND   dnh  boost  VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u  l=0.13u  $ N helper mirror off
+XKNO   onh  boost  VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u  l=0.13u  $ N helper output
+XKNS   snh  boostb VSS     VSS     sg13_lv_nmos w=0.3u  l=0.13u  $ N helper sense
+XKPB   pb   boost  VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u  l=0.13u  $ P bias off
+XKPT   tph  boost  VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u  l=0.13u  $ P helper tail node
+XKPD   dph  boostb VSS     VSS     sg13_lv_nmos w=0.3u  l=0.13u  $ P helper mirror off
+XKPO   oph  boostb VSS     VSS     sg13_lv_nmos w=0.3u  l=0.13u  $ P helper output
+XKPS   sph  boost  VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u  l=0.13u  $ P helper sense
+XKPR   vbprh boost VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u  l=0.13u  $ P helper replica
+
+* ---- trim legs: base currents and steered code groups ----
+* Each group's current goes to the VBSN diode while its bit is 1 and to the VBSP leg while it
+* is 0, so the two legs always sum to the same current. A group is one device of 0.15 um fingers:
+* with w = 2^i x 0.15 um in one finger the narrow unit and the wide groups differed, and the
+* element's loss rose by 1.7 ps from code 15 to 16.
+XBN    VBSN pt     VDDA_SW VDDA_SW sg13_lv_pmos w=5.66u l=1u     $ VBSN base: 3.0 uA
+XBB0   lb   pt     VDDA_SW VDDA_SW sg13_lv_pmos w=2.75u l=1u     $ VBSP base: 1.4 uA
+XU0    g0   pt     VDDA_SW VDDA_SW sg13_lv_pmos w=0.15u l=1.5u ng=1  $ group 0: 1 finger of w 0.15 um
+XSA0   VBSN eb0    g0      VDDA_SW sg13_lv_pmos w=0.3u  l=0.13u  $ to VBSN while bit 0 is 1
+XSB0   lb   e0     g0      VDDA_SW sg13_lv_pmos w=0.3u  l=0.13u  $ to the VBSP leg while bit 0 is 0
+XU1    g1   pt     VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u  l=1.5u ng=2  $ group 1: 2 fingers
+XSA1   VBSN eb1    g1      VDDA_SW sg13_lv_pmos w=0.3u  l=0.13u
+XSB1   lb   e1     g1      VDDA_SW sg13_lv_pmos w=0.3u  l=0.13u
+XU2    g2   pt     VDDA_SW VDDA_SW sg13_lv_pmos w=0.6u  l=1.5u ng=4  $ group 2: 4 fingers
+XSA2   VBSN eb2    g2      VDDA_SW sg13_lv_pmos w=0.3u  l=0.13u
+XSB2   lb   e2     g2      VDDA_SW sg13_lv_pmos w=0.3u  l=0.13u
+XU3    g3   pt     VDDA_SW VDDA_SW sg13_lv_pmos w=1.2u  l=1.5u ng=8  $ group 3: 8 fingers
+XSA3   VBSN eb3    g3      VDDA_SW sg13_lv_pmos w=0.3u  l=0.13u
+XSB3   lb   e3     g3      VDDA_SW sg13_lv_pmos w=0.3u  l=0.13u
+XU4    g4   pt     VDDA_SW VDDA_SW sg13_lv_pmos w=2.4u  l=1.5u ng=16 $ group 4: 16 fingers
+XSA4   VBSN eb4    g4      VDDA_SW sg13_lv_pmos w=0.3u  l=0.13u
+XSB4   lb   e4     g4      VDDA_SW sg13_lv_pmos w=0.3u  l=0.13u
+XDSN   VBSN VBSN   VSS     VSS     sg13_lv_nmos w=0.4u  l=1u     $ VBSN diode: the starver / 5
+XDB    lb   lb     VSS     VSS     sg13_lv_nmos w=0.4u  l=1u     $ VBSP leg diode
+XMP    VBSP lb     VSS     VSS     sg13_lv_nmos w=0.4u  l=1u     $ VBSP leg mirror, 1:1
+XDSP   VBSP VBSP   VDDA_SW VDDA_SW sg13_lv_pmos w=0.8u  l=1u     $ VBSP diode: the starver / 5
 .ends dac

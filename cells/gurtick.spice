@@ -12,11 +12,11 @@
 
 * ---- analog ----------------------------------------------------------------------------------
 XPD    EN VDDA VDDD vdda_sw vddd_sw pd rst_n VSS pdsw
-XDAC   IREF pd tsel CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 trial0 trial1 trial2 trial3 trial4
-+      load CODE0 CODE1 CODE2 CODE3 CODE4 vbn vbp vbs VDDA vdda_sw VSS dac
+XDAC   IREF pd clr tsel CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 trial0 trial1 trial2 trial3 trial4
++      load CODE0 CODE1 CODE2 CODE3 CODE4 vbn vbn vbp vbp vbsn vbsp VDDA vdda_sw VSS dac
 XFM    HIT CLK rst inj fired EDGE vdda_sw VSS former
 XRG    inj fb out clr vbn vbp vdda_sw VSS ring
-XSH    out fb vbs vdda_sw VSS shrink
+XSH    out fb vbsn vbsp vdda_sw VSS shrink
 XPB    out pass fired clr pd vbn vdda_sw VSS done_raw passbuf
 
 * ---- logic ------------------------------------------------------------------------------------
@@ -33,6 +33,7 @@ XW4    rst      VSS cparasitic c=5f    $ ctrl to former
 XW5    clr      VSS cparasitic c=10f   $ ctrl to ring clamps, pass buffer and counter, about 100 um
 XW6    fired    VSS cparasitic c=5f    $ former to ctrl and pass buffer
 XW7    pd       VSS cparasitic c=10f   $ pdsw to dac and pass buffer
-XW8    vbs      VSS cparasitic c=3f    $ dac to shrink
+XW8    vbsn     VSS cparasitic c=3f    $ dac to shrink, leading-edge line
+XW10   vbsp     VSS cparasitic c=3f    $ dac to shrink, trailing-edge line
 XW9    done_raw VSS cparasitic c=5f    $ pass buffer to ctrl
 .ends gurtick

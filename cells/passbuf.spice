@@ -97,18 +97,18 @@ XOIN  rs    rsn   VSS     VSS     sg13_lv_nmos w=0.15u l=0.13u $ minimum
 * the timeout scales with the loop delay. A restart from an expired ramp (FIRED) runs up to
 * 0.35 ns shorter than one between passes: the stack's inner nodes start from 0 V.
 XWPC  ramp  rsn   VDDA_SW VDDA_SW sg13_lv_pmos w=1u    l=0.13u $ precharge: 20 fF from 0 V in 0.25 ns (173 uA/um)
-XWS1  ramp  VBN   ws1     VSS     sg13_lv_nmos w=1u    l=1u    $ four in series: 1.2 uA, sigma 2 % (one VBN unit: 6 %)
-XWS2  ws1   VBN   ws2     VSS     sg13_lv_nmos w=1u    l=1u    $ as XWS1
-XWS3  ws2   VBN   ws3     VSS     sg13_lv_nmos w=1u    l=1u    $ as XWS1
-XWS4  ws3   VBN   VSS     VSS     sg13_lv_nmos w=1u    l=1u    $ as XWS1
+XWS1  ramp  VBN   ws1     VSS     sg13_lv_nmos w=0.3u  l=2.5u  $ four in series: 1.2 uA at the starvers' VBN (10 uA/um at L 4 um), sigma 1 %
+XWS2  ws1   VBN   ws2     VSS     sg13_lv_nmos w=0.3u  l=2.5u  $ as XWS1
+XWS3  ws2   VBN   ws3     VSS     sg13_lv_nmos w=0.3u  l=2.5u  $ as XWS1
+XWS4  ws3   VBN   VSS     VSS     sg13_lv_nmos w=0.3u  l=2.5u  $ as XWS1
 XWC   VSS   ramp  VSS     VSS     sg13_lv_nmos w=0.59u l=2u    $ gate capacitor 13 fF (11 fF/um2): sets the timeout
 XWPD  ramp  PD    VSS     VSS     sg13_lv_nmos w=0.3u  l=0.13u $ power-down clamp
 
 * ---- Expiry detector -----------------------------------------------------------------------------
-* k rises once ramp is 0.7 V below the rail (XKP against two VBN units). kn then opens the load,
+* k rises once ramp is 0.7 V below the rail (XKP against the 5.4 uA load). kn then opens the load,
 * so k stays high, with no current, until rs clears it.
 XKP   k     ramp  VDDA_SW VDDA_SW sg13_lv_pmos w=0.6u  l=0.18u $ trips at 9 uA/um, VGS 0.58 V (gmid_pmos_typical)
-XKL   k     VBN   kl      VSS     sg13_lv_nmos w=1u    l=1u    $ load: two VBN units, 5.4 uA
+XKL   k     VBN   kl      VSS     sg13_lv_nmos w=0.54u l=4u    $ load: 5.4 uA at the starvers' VBN
 XKS   kl    kn    VSS     VSS     sg13_lv_nmos w=0.3u  l=0.13u $ opens the load once tripped
 XKR   k     rs    VSS     VSS     sg13_lv_nmos w=0.6u  l=0.13u $ restart clear: 2x XKP fully on
 XKIP  kn    k     VDDA_SW VDDA_SW sg13_lv_pmos w=0.6u  l=0.13u $ 2x minimum for the slow k

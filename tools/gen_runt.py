@@ -25,8 +25,8 @@ L = ["* runt: a runt at the pass buffer's input into the ripple counter (design-
      "* must read 16, so a dead counter does not pass. Sources are 50 ohm.",
      ".include build/logic/gurtick_counter.spice",
      "VA vdda 0 {vdd}", "VD vddd 0 {vddd}", "VPD pd 0 0",
-     "* the ring's VBN for the pass watchdog: a diode of four VBN units on the 10 uA reference",
-     "IVBN vdda vbn 10u", "XDVBN vbn vbn 0 0 sg13_lv_nmos w=2u l=1u",
+     "* the ring's VBN for the pass watchdog: a replica of the ring's NMOS starver density on the 10 uA reference",
+     "IVBN vdda vbn 10u", "XDVBN vbn vbn 0 0 sg13_lv_nmos w=1u l=4u",
      "* No operating point: at slow and -40 C its gmin stepping ran for over 50 minutes. The run",
      "* starts from zero (uic) and CLR, high for the first 2 ns, sets the flops and the width latches.",
      "VCLR clr 0 pwl(0 {vddd} 2n {vddd} 2.05n 0)"]

@@ -414,6 +414,78 @@ See the section "a over supply" below: measured with the lsb bench at typical.
     shape of item 42, with pass-to-pass scatter of a few ps from the 10 ps step and the clamp
     line's jumps.
 
+45. **Trim sequencer and ctrl repairs (logic, review findings R15, R16, R21, R22).** The
+    sequencer (rtl/gurtick_trim.sv) and the repairs were built against the logic bench
+    (`python3 benches/logic/run.py`, 2026-12-23: 0 failures, 0 unknown outputs, 7 gated edges a
+    conversion, RTL and gate level; 29 mutants in tests/test_logic.py all caught). Failures met:
+    - OpenSTA rejected `-from` on a flop with no clock (STA-1554, 408 lines in the flow's log) and
+      rejects `-datapath_only` (STA-0563). Fix: `-through` and `-to`, clocked input delays on the
+      asynchronous ports, and each pin list checked by count so that an empty match fails.
+    - The last trim's TRIM_OK ended the next trim before any pulse. Fix: a trim starts only once
+      both flags are low.
+    - With TRIM dropped during a run, TSEL fell before DONE; and TSEL could move on the edge of a
+      LOAD. Fix: the abort waits until no conversion is in hand, and TSEL moves only with LOAD low.
+      The mutants showed that the bench had missed the second case; it has cases for both now.
+    - The gate-level LOAD went from X to 0 at time 0, which the bench's dac model took as a LOAD.
+      Fix: the model ignores LOAD while RST_N is low.
+    - OVF in a search step first ended the trim with TRIM_ERR. A trim of a wide range meets it in
+      its first trials (at code 16 the trim of item 41 overflowed at 309), so the sequencer now
+      takes OVF in a search step as a too small and drops that bit; ERR anywhere, OVF in the check,
+      N' >= N and D outside 72 to 90 still end the trim with TRIM_ERR. Cases "trim with OVF in a
+      search step", "... in the check" and "... in the check and D 80".
+    - The synchronisers' second-stage clears cannot be caught by the bench: with a re-arm of two
+      cycles both stages are refilled before the ctrl reads them.
+    The flow (`python3 benches/flow/run.py`, 2026-12-23): 0 route violations, setup and hold slack
+    0.2548 and 0.2428 ns at slow, 1.4828 and 0.0616 ns at fast, no STA-1554, 12 unconstrained
+    endpoints, all listed with their reason in benches/flow/run.py. The ctrl's energy in a conversion
+    rose from 10.35 to 12.37 pJ (benches/ctrl_energy.sp, typical, a plain ngspice run); the ctrl
+    grew from 201 to 427 cells, 180 of them the sequencer.
+
+46. **Driven bias lines and the steered trim element (review findings R17, R25, R35, R36).** Three
+    rounds on cells/dac.spice and one on cells/shrink.spice (development decks in build/dev bias,
+    bias2 and bias3, typical unless named, 2026-12-23). The lines are driven by one-stage OTAs
+    from replica diodes; the element's two edges are starved by VBSN and VBSP, whose currents the
+    code steers between them from binary groups of 0.15 um fingers, so the two legs sum to a fixed
+    current. Bench figures are in section "Figures of this round" below. Failures met:
+    - The trailing edge of the element was set by charge sharing, not current: 2 um long starvers
+      dumped their drain charge on x at the switch's turn-on (97 to 103 ps whatever the current).
+      Fix: 1 um starvers, then 168 to 109 ps for 2 to 8 uA.
+    - Code groups drawn as single devices of 2^i x 0.15 um rose 1.7 ps at the 15 to 16 carry (the
+      narrow unit and the wide groups differ by the narrow-width effect). Fix: every group made of
+      0.15 um fingers.
+    - a's offset follows the element's output inverter's trip point (x ramps over about 100 ps): a
+      1 um pull-up gave +33 to -56 ps, 0.45 um gives +69 to -16 ps. The offset therefore carries that
+      inverter's mismatch and supply dependence too.
+    - A narrow replica does not copy a wide starver: at the same current per um a narrow PMOS
+      replica sat 68 mV off the 16 um starver (NMOS 30 mV). Fix: replica W and L from DC sweeps
+      against the starver at three corners.
+    - The line load is resistive at high frequency (twelve 50 kohm local resistors): 34 degrees
+      on the boosted VBP loop. Fix: 0.5 and 1 pF on the lines, now 82 to 98 degrees.
+    - Settling at the first hit (195 ns after EN), three recorded attempts. Round 1, 5T OTAs whose
+      tail current is boosted while CLR is high: VBP -5.2, VBN 1.0 mV on a lumped load; on the
+      ring's real load (gates behind 50 kohm) -64 and -9.6 mV, because the boosted and idle
+      offsets differ (20 to 27 dB of loop gain) and the release kicks the P replica by 50 to 80 mV.
+      Round 2, a two-stage Miller OTA with a current-scaled boost: offsets agreed within 0.7 mV,
+      but the first stage's output moves 240 mV at the release and the line overshot by 100 mV.
+      Round 3 (kept), wake helpers of 32 copies of each idle amplifier at the same current per
+      finger, reaching the line and the sense input through gates, a 20 ns pre-charge window and a
+      boost timer from PD falling (boost ends 269 to 366 ns after EN), CLR no longer used inside the
+      dac: VBN 0.58 / 1.13 / 0.95 mV and VBP 2.63 / 1.09 / 1.17 mV at typical / slow / fast
+      (`signoff sim signoff/gurtick.toml bias_settling --corner C`, 2026-12-23). Still missed at
+      four of twelve, and over 20 mismatch samples at typical the error reaches 8.6 mV (VBN) and
+      10.5 mV (VBP), because the helper's input pair has its own offset and the line moves to the
+      idle amplifier's value at the release. What would close it: one input pair shared by both
+      states with only mirror and tail slices added for the boost, a self-ending pre-charge, and a
+      bypass of the ring's 50 kohm local resistors during the wake (VBP's residual sits in the
+      gates, tau 25 to 45 ns). The first conversion after a wake sees the release (up to 3 mV,
+      decaying with about 250 ns).
+    - A boost on CLR fired at every re-arm, since the ctrl raises CLR at each START, trim step and
+      flush. Fix: the dac's own timer from PD falling.
+    - Helper tails mirrored from nref loaded it with about 250 um2 and left it 118 mV short at 100 ns.
+      Fix: resistor-biased tails. Floating helper nodes stopped the slow operating point. Fix:
+      eleven minimum keepers.
+    The dac has 206 PSP devices (161 after round 2, 183 after round 1); the element 6.
+
 ## a over supply
 
 Ring, shrink element, dac and pass buffer of this round at typical, code 16 on the trial inputs,
