@@ -30,16 +30,19 @@ XAN    T    S      VSS     VSS     sg13_lv_nmos w=1.45u l=1.2u ng=2  $ trip NMOS
 * 0.7 ps/mV (build/dev/ring2).
 * Each starver takes its bias through a local resistor: the gate kick of its own edge stays on
 * its own gate and recurs once a pass.
+* The other edge's switch and tail kick the idle starver drain, and through the starver's triode
+* channel its gate; the charge that leaks through the resistor meanwhile scales with the hold's
+* resistance and sets the width slope (build/dev/ring3). The P hold is therefore the larger one.
 * Every stage carries both clamps (the unused one held off), so odd and even stages load s alike.
 .subckt ring_stage IN IN_BAR OUT OUT_BAR CLAMP_HIGH CLAMP_LOW VBN VBP VDDA_SW VSS
 XSP    sp   vbpl   VDDA_SW VDDA_SW sg13_lv_pmos w=5.6u  l=3u ng=2 $ starver: 19 uA, VSG of the dac's P replica within 1 mV, 17 um2
 XIP    s    IN     sp      VDDA_SW sg13_lv_pmos w=3.2u  l=0.13u  $ switch: 0.33 ps/mV of its threshold
 XIN    s    IN     sn      VSS     sg13_lv_nmos w=2u    l=0.13u  $ switch: 0.33 ps/mV; 0.65 at 0.75 um
 XSN    sn   vbnl   VSS     VSS     sg13_lv_nmos w=4.2u  l=4u ng=2 $ starver: 38 uA at the dac's N replica VGS (-2, -15, +12 mV), 17 um2
-XCP    sp   tail   VDDA_SW VDDA_SW sg13_lv_pmos w=1.2u  l=0.13u  $ tail: 2x the NMOS width
-XCN    sn   tail   VSS     VSS     sg13_lv_nmos w=0.6u  l=0.13u  $ tail: half the PMOS width
-XHP    sp   IN_BAR VDDA_SW VDDA_SW sg13_lv_pmos w=0.5u  l=0.13u  $ idle hold: takes up XCP's kick
-XHN    sn   IN_BAR VSS     VSS     sg13_lv_nmos w=0.3u  l=0.13u  $ idle hold: takes up XCN's kick
+XCP    sp   tail   VDDA_SW VDDA_SW sg13_lv_pmos w=0.8u  l=0.13u  $ tail: cut from 1.2 um to pay for XHP's gate
+XCN    sn   tail   VSS     VSS     sg13_lv_nmos w=0.6u  l=0.13u  $ tail: sn back to 0 V after the trip
+XHP    sp   IN_BAR VDDA_SW VDDA_SW sg13_lv_pmos w=1.5u  l=0.13u  $ idle hold: 1.5 um halves the width slope of 0.5 um
+XHN    sn   IN_BAR VSS     VSS     sg13_lv_nmos w=0.2u  l=0.13u  $ idle hold: the N side gives a sixth of the slope
 XT     s    OUT_BAR VDDA_SW VSS ring_trip                        $ 1.8 ps/mV of its trip point
 XOP    OUT  OUT_BAR VDDA_SW VDDA_SW sg13_lv_pmos w=1.2u l=0.13u  $ output: 0.48 ps/mV of its threshold
 XON    OUT  OUT_BAR VSS     VSS     sg13_lv_nmos w=0.8u  l=0.26u  $ output: L 0.26 halves its threshold spread
