@@ -39,14 +39,15 @@ T_LOAD       = macro.edge(35)
 T_FIRST      = macro.edge(43)
 
 # The clamps set every starved node within 0.1 ns and CLR clears the pass buffer's latch within a
-# few gate delays, so 5 ns of CLR is ample. The quiet time after it lets the stages' local bias
-# RC (2.5 ns) settle before the next injection.
+# few gate delays, so 5 ns of CLR is ample. The quiet time after it lets the starvers' local gate
+# RC (about 8 ns) settle before the next injection.
 CLR_HIGH     = 5e-9
-QUIET        = 10e-9
+QUIET        = 30e-9
 MARGIN       = 0.5e-9           # last pass to the clear
 
-# Loop delay a little above the watchdog rows' 7, 9 and 6 ns: sets when the clear comes
-LOOP_ESTIMATE = {"typical": 7.2e-9, "slow": 9.5e-9, "fast": 6.3e-9}
+# Loop delay a little above the ring's (7.30 ns typical at code 16, 8.4 ns slow at 1.08 V and 7.4 ns
+# fast at 1.32 V, build/dev ring runs): sets when the clear comes
+LOOP_ESTIMATE = {"typical": 7.4e-9, "slow": 8.6e-9, "fast": 7.5e-9}
 
 TSTEP        = "50p"            # print step
 TMAX         = "10p"            # largest step: at 20p the shrink per pass is wrong (design notes 37)

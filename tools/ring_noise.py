@@ -8,95 +8,105 @@ periodic noise analysis and its devices are silent in transient.
 Run from the repository root:  python3 tools/ring_noise.py --corner typical [--keep FOLDER]
 
 What is simulated (the kit's sg13_lv models, cparasitic, cap_cmim and rhigh at the corner of
-signoff/gurtick.limits.toml, one thread a run, at most two runs at once), for each stage-current
-scale k in SCALES:
+signoff/gurtick.limits.toml, one thread a run, two runs one after the other):
 
-* Bias: the dac of cells/dac.spice itself (included), fed an ideal IREF of 10 uA * k, awake (PD
-  low), its shrink leg at code 16 through TRIM and T[4:0]; its VBN and VBP feed every stage below.
-  Each ring_stage of cells/ring.spice (included) filters them through its own local RC (rhigh and
-  MOS caps).
-* Every stage has its own supply, and both its clamps held off: CLAMP_HIGH at that supply (as the
-  even stages' in the ring), CLAMP_LOW at 0 (as the odd stages').
-* Transient: a source (50 ohm, 50 ps edges) drives a ring_stage, which drives the stage under test,
-  which drives a third stage as its load; the charge that the stage under test draws over one
-  rising and one falling input is measured. A held copy gives the static trip point V_M of the
-  restoring inverter (DC sweep of node s: where t crosses VDD/2).
-* For k > 1 a cparasitic is added at node s of every stage: first (k - 1) C_s (C_s = I/slope of the
-  falling ramp at 1x), then corrected twice (a ramp-share step, then a secant step) until the loop
-  delay equals the 1x one. C can't be removed, so the 0.5x row keeps the cell's own C and its delay
-  about doubles (the table says so).
-* .noise at the operating point of the ramp (per edge): the input at its new rail, node t held at
-  its old rail (so the bypass of the active starver is off and OUT, the kick dummies' gate, sits at
-  its old rail, as during the ramp) and node s held by an ideal source at the midpoint between its
-  resting rail and V_M. The output is the noise of the current in that source: the short-circuit
-  current noise S_i(f) that charges s (starver, with the input device as its cascode, and the
-  local RC's resistor through the starver's gate). Two copies take their bias from the lines
-  (total) and two through a noiseless buffered low-pass (local: the stage's own devices and RC
-  only). The bias lines' voltage noise is taken too.
+* The stage as it is in cells/ring.spice when the tool runs (included, not copied). Its port list
+  must be STAGE_PORTS; node s is found as the net on the input of its ring_trip instance.
+* Bias: the dac of cells/dac.spice itself (included), fed an ideal IREF of 10 uA, awake (PD low,
+  CLR low), its shrink leg at code 16 through TRIM and T[4:0], VBNS tied to VBN and VBPS to VBP as in
+  the macro. Twelve ring_stage instances load VBN and VBP in each deck, as the ring does; each
+  takes them through its own 50 kohm local resistors.
+* Every stage has its own supply and both clamps held off: CLAMP_HIGH at that supply, CLAMP_LOW at 0.
+* Transient: a source pair (50 ohm, 50 ps edges; IN_BAR leads IN by 50 ps, as a trip output leads
+  its stage's output) drives a ring_stage, which drives the stage under test (its IN_BAR from the
+  first stage's OUT_BAR), which drives a third stage as its load. It gives per edge the stage delay,
+  the ramp window of s, the slopes of s and OUT_BAR at their gates' trip points, and the charge the
+  stage draws. Two DC sweeps of held copies give the trip point V_M of the trip inverter (s swept
+  until OUT_BAR crosses VDD/2) and V_O of the output inverter (OUT_BAR swept until OUT does).
+* .noise at held operating points:
+  - the ramps (per edge): IN at its new rail, IN_BAR low for the N ramp and high for the P ramp (as
+    the previous stage's trip output sits during the edge), OUT_BAR held at its old rail (so the
+    tails stay as during the ramp) and s held by an ideal source at its level halfway through the
+    ramp window. The output is the noise of the current in that source: the short-circuit current
+    noise S_i(f) that charges s (starver, with the switch as its cascode, and the 50 kohm local
+    resistor through the starver's gate). Two copies take their bias from the lines (total), two
+    through a noiseless buffered low-pass (local: the stage's own devices only) and two more have
+    their starvers' gates held at that quiet copy by noiseless buffers, which leaves the local
+    resistors out (the gate nets are those of the resistors from VBN and VBP in the netlist).
+  - the gates: the trip inverter with s held at V_M and OUT_BAR held at VDD/2, the output inverter
+    with OUT_BAR held at V_O and OUT held at VDD/2; the output is the current noise in the output
+    hold, the input the held input, so ngspice's input-referred noise is the gate's v_n(f).
+  - the bias lines' voltage noise (VBN, VBP, VBSN, VBSP).
 
-Why this formula. Node s is a ramp charged by I + i_n(t) from a noiseless start (the rail: the
-bypass has finished it) until the restoring inverter decides. The decision moves by -q_n / I, q_n
-being the noise charge collected in the window t_r, so for white noise of one-sided PSD S_i:
+Ramps. Node s is a ramp charged by I + i_n(t) from the rail (held there until the edge starts) until
+the trip inverter decides. The decision moves by -q_n / I, q_n being the noise charge collected in
+the window t_r (input at VDD/2 to OUT_BAR at VDD/2), so for a spectrum S_i
 
-    sigma_t^2 = S_i t_r / (2 I^2)           (per ramp; the ISF-free first-crossing estimate)
+    sigma_t^2 = (1/I^2) int S_i(f) [sin(pi f t_r) / (pi f)]^2 df       (S_i t_r / (2 I^2) if white)
 
-and for any spectrum sigma_t^2 = (1/I^2) int S_i(f) [sin(pi f t_r) / (pi f)]^2 df. t_r runs from the
-input at VDD/2 to the restoring inverter's output t at VDD/2 (from the transient): near V_M the
-restoring inverter's Miller capacitance slows s, and the charge s collects there still sets when t
-switches. I and S_i come from the held operating point. The spectrum is split into its 1/f line K/f
-(fitted over the lowest decade) and the rest, called white below; the rest carries the local RC's
-resistor noise, flat up to the RC's corner (about 60 MHz) and at 1x several times the starver's own
-channel noise there. Over n passes of the same device the weight gains the Fejer factor
-[sin(pi n f T) / sin(pi f T)]^2 (T the loop delay): white noise grows as n, the 1/f line up to n^2
-(a slow current error in one starver shifts the same pulse edge in every pass, like a mismatch that
-moves). Both parts now take that factor: the first cut's tool weighted the rest by n alone, which
-the RC's noise, correlated over a few ns, no longer allows. The comment lines also give the flat
-formula with S at 100 MHz and the independent-pass width sqrt(24 n) sigma_e. The other textbook
-estimate, the voltage PSD of s at a DC mid-transition point integrated over a band and divided by
-the slope squared, needs a band that the ramp doesn't define and a DC balance the ramp never passes
-through, so it is not used. Assumptions: I constant over the window (its midpoint value), the
-restoring inverters' own jitter neglected (their peak current is ten times the starved one), the
-charge-sharing jump at the start of the rising ramp counted as window (a slight overestimate), the
-merge and the shrink element not included, the bias lines loaded by the deck's stages only (the
-dac's 384 and 600 fF hold them, against some 50 fF of MOS cap a stage behind 50 kohm), ideal
-sources noiseless.
+with I and S_i at the held point. The spectrum is split into its 1/f line K/f (fitted over the
+lowest decade) and the rest, called thermal below (it carries the local resistor's noise, flat up
+to the corner of 50 kohm and the starver's gate, about 10 MHz; its share is printed apart, as the
+part of the spectrum that holding the gate removes). Over n passes of the same device the
+weight gains the Fejer factor [sin(pi n f T) / sin(pi f T)]^2 (T the loop delay): thermal noise
+grows as n, slow noise up to n^2. A starver sets one edge of its stage's pulse (N: falling s; P:
+rising s), so each is summed on its own.
+
+Gates. A gate's input-referred noise v_n moves its decision by v_n / slope, the slope being its
+input's at the gate's trip point. The output crosses mid-supply a window t_w after the input passes
+the trip point (the crossing, from the transient); the current that the gate's noise adds over t_w
+against the current that its input's overdrive builds (gm slope t_w at the crossing) gives
+
+    dt = (1 / (slope t_w)) int_window v_n dt,    sigma_t^2 = (1 / (slope t_w)^2) int S_v [sin(pi f t_w) / (pi f)]^2 df
+
+(S_v / (2 t_w slope^2) if white; slow noise moves the edge by v_n / slope). One gate sets both edges
+of its stage's pulse: a threshold shift delays the falling input's edge and advances the rising
+one's, so both move the width the same way and slow noise adds coherently over the two edges and
+over the passes, (n (1/S_N + 1/S_P))^2 int S_v df (stage_width_variance, with each edge at its own
+time). The trip inverter is the decision on s; the output inverter, on OUT_BAR, is the only other
+gate in the width path and is summed the same way (its own row).
+
+Record. The specification's noise is the spread of a record of 1000 back-to-back conversions of one
+interval, so the 1/f integrals start at 1 / (1000 t_conv), t_conv being one conversion: n loop
+delays, the watchdog's 1.5 loop delays and REARM_CLOCKS clocks of the controller (DONE_RAW through
+the clock gate and synchroniser to DONE, START taken, two re-arm cycles). The loop delay is the
+stage's, twelve times the mean stage delay: the merge and the shrink element are not simulated.
 
 Accumulation. The count is set by the pulse WIDTH, so what counts is the difference of the trailing
-and leading edges. Per pass each of the 12 stages makes one NMOS-starved ramp (falling s) and one
-PMOS-starved ramp (rising s), one in each pulse edge, each from its own starver and RC; for
-independent passes sigma_W^2 = 12 n (sigma_N^2 + sigma_P^2) = 24 n sigma_e^2, with sigma_e^2 the
-mean of the two, and n = (T + T0) / a passes for an interval T (T0 = 0.64 ns, a = 25 ps). The rms
-count noise is sigma_W / a. The last few passes, where the pulse is narrower than a stage's ramp and
-its two edges share a stage, are counted like the others (a few of about 226).
+and leading edges. Per pass each of the 12 stages makes one N ramp and one P ramp, one in each pulse
+edge, each from its own starver, and each stage's two gates decide both edges. n = (T + T0) / a
+passes for an interval T (T0 = 0.64 ns, a = 25 ps); the rms count noise is sigma_W / a. The last few
+passes, where the pulse is narrower than a stage's ramp, are counted like the others.
 
-Bias lines. VBN and VBP feed every stage at once, each stage through its own RC. Their share of the
-held currents' noise is the total copies' less the local ones', so the RC's filtering comes from the
-circuit. The first cut's tool took the lines' share of the width as cancelled by the even ring; now
-every ramp of a conversion is placed at its own time (pass m starts its leading edge at m T_loop and
-its trailing edge (n - m) a later) and the common noise is summed over all of them with signs,
-trailing less leading (common_width_variance): slow noise cancels, since each pass has six N and six
-P ramps in each edge, and what the RC lets through from the lines counts where the two edges see it
-at different times. The cross spectrum of the two kinds' currents is taken as real (.noise gives the
-power of their sum only). Slow line noise still shifts the loop delay, printed as the rms of its
-mean over a conversion; its share of the count needs an imbalance between the two edges'
-sensitivities, printed for 1 % (a stated assumption, not a simulation). VBS, which starves the
-shrink element (not simulated here), is mirrored from VBP; its noise is printed for it.
+Bias lines. VBN and VBP feed every stage at once, each stage through its own local resistor. Their
+share of the held currents' noise is the total copies' less the local ones'. Every ramp of a
+conversion is placed at its own time (pass m starts its leading edge at m T_loop and its trailing
+edge (n - m) a later) and the common noise is summed over all of them with signs, trailing less
+leading (common_width_variance): slow noise cancels, since each pass has six N and six P ramps in
+each edge, and what the lines carry faster counts where the two edges see it at different times.
+The cross spectrum of the two kinds' currents is taken as real (.noise gives the power of their sum
+only). Slow line noise still shifts the loop delay, printed as the rms of its mean over a
+conversion; its share of the count needs an imbalance between the two edges' sensitivities,
+printed for 1 % (a stated assumption, not a simulation).
 
-Slow noise is integrated from F_LOW_HZ (1 Hz: a stated assumption on how long ago the two-point
-calibration ran; each decade lower adds about the same; --f-low moves it).
+Assumptions: I constant over the window (its value halfway); the window runs on to OUT_BAR's
+crossing, though charge that s collects after it passes V_M moves the decision only in part (a
+comment line gives the starvers' terms with the window ending t_w/2 after V_M); the held current's
+rise above 1 GHz (noise reaching s through capacitances) counted as it is; the switches' own noise
+only as far as it reaches the held current; supply noise and the merge and shrink element left out;
+ideal sources noiseless.
 
 Figure of merit: the equivalent free-running ring of the same stages has period 2 T_loop, period
-jitter variance 24 sigma_e^2 and power E_pass / (2 T_loop), E_pass being the energy of one pass
-(12 stages, each charged and discharged once). With sigma^2(dt) = c dt, L(df) = f0^2 c / df^2 and
-FOM = L + 10 log10(P / 1 mW) - 20 log10(f0 / df) = 10 log10(c P / 1 mW).
+jitter variance 24 sigma_e^2 (sigma_e^2: the mean over the two edges of one stage's thermal
+variance, starver and gates) and power E_pass / (2 T_loop), E_pass being the energy of one pass
+(12 stages, each charged and discharged once). FOM = 10 log10(c P / 1 mW) with sigma^2(dt) = c dt.
 
-Energy: E_ring = n * 12 * VDD * Q_stage, Q_stage being the supply charge of the stage under test
-over one rising and one falling input (less its standing leakage). The merge and the dac are not
-included.
+Energy: E_pass = 12 VDD Q_stage, Q_stage being the supply charge of the stage under test over one
+rising and one falling input (less its standing leakage); E_ring = n E_pass. The merge, the shrink
+element and the dac are not included.
 """
 
 import argparse
-import concurrent.futures
 import importlib.util
 import math
 import os
@@ -113,23 +123,35 @@ _SPEC = importlib.util.spec_from_file_location("gurtick_tables", Path(__file__).
 tables = importlib.util.module_from_spec(_SPEC)
 _SPEC.loader.exec_module(tables)
 
-STAGES = 12
-A_LSB_S = 25e-12
-T_CONV_S = 5e-9
-T_OFFSET_S = 0.64e-9
-F_LOW_HZ = 1.0
-F_HIGH_HZ = 10e9
-NOISE_POINTS_PER_DECADE = 20
-IREF_A = 10e-6
-SCALES = (0.5, 1.0, 2.0, 4.0)
-MISMATCH = 0.01  # edge-to-edge imbalance of the bias sensitivity assumed for the bias-line count share
-EDGE_PS = 50
-PULSE_NS = 8.0  # input high time: longer than two stage delays at 0.5x
-TRAN_STOP_NS = 1 + 2 * PULSE_NS
-TRAN_STEP_PS = 5  # largest step; steps above 10 ps misjudge the ring's edges
-MAX_RUNS = 2
+# ---------------------------------------------------------------- constants
 
-NOISE_OUTPUTS = ("hfl", "hrl", "hft", "hrt", "hsum", "vbn", "vbp", "vbs")
+STAGES             = 12
+A_LSB_S            = 25e-12
+T_CONV_S           = 5e-9
+T_OFFSET_S         = 0.64e-9
+RECORD_CONVERSIONS = 1000      # the specification's record
+WATCHDOG_LOOPS     = 1.5       # pass watchdog after the last pass
+CLOCK_PERIOD_S     = 4.7e-9
+REARM_CLOCKS       = 8         # clock gate 1, synchroniser 2, DONE 1, START 2, re-arm 2
+F_SWEEP_LOW_HZ     = 1.0
+F_HIGH_HZ          = 10e9
+NOISE_POINTS_PER_DECADE = 20
+IREF_A             = 10e-6
+MISMATCH           = 0.01      # edge-to-edge imbalance of the bias sensitivity assumed for the bias-line count share
+EDGE_PS            = 50
+LEAD_PS            = 50        # IN_BAR ahead of IN at the first stage
+PULSE_NS           = 8.0
+TRAN_STOP_NS       = 1 + 2 * PULSE_NS
+TRAN_STEP_PS       = 5         # largest step; steps above 10 ps misjudge the ring's edges
+SLOPE_SPAN_V       = 0.02      # slope of a gate's input taken over +-20 mV about its trip point
+
+STAGE_NAME  = "ring_stage"
+TRIP_NAME   = "ring_trip"
+RESISTORS   = ("rhigh", "rppd", "rsil")
+STAGE_PORTS = ("IN", "IN_BAR", "OUT", "OUT_BAR", "CLAMP_HIGH", "CLAMP_LOW", "VBN", "VBP", "VDDA_SW", "VSS")
+
+NOISE_OUTPUTS = ("hfl", "hrl", "hft", "hrt", "hsum", "hfg", "hrg", "hg", "ho", "vbn", "vbp", "vbsn", "vbsp")
+GATE_OUTPUTS  = ("hg", "ho")  # input-referred noise kept too
 
 
 class RingNoiseError(Exception):
@@ -145,6 +167,20 @@ def passes(interval_s=T_CONV_S, lsb_s=A_LSB_S, offset_s=T_OFFSET_S):
     return (interval_s + offset_s) / lsb_s
 
 
+def conversion_time(t_loop_s, n_passes, clock_s=CLOCK_PERIOD_S):
+    """One back-to-back conversion: n loop delays, the watchdog's 1.5 and the controller's re-arm clocks."""
+    if t_loop_s <= 0 or n_passes <= 0 or clock_s <= 0:
+        raise RingNoiseError("conversion_time: loop delay, passes and clock must be above zero")
+    return (n_passes + WATCHDOG_LOOPS) * t_loop_s + REARM_CLOCKS * clock_s
+
+
+def record_low_frequency(t_conversion_s, conversions=RECORD_CONVERSIONS):
+    """Lowest frequency of the 1/f integrals: one over the record of back-to-back conversions."""
+    if t_conversion_s <= 0 or conversions < 1:
+        raise RingNoiseError("record_low_frequency: conversion time and count must be above zero")
+    return 1 / (conversions * t_conversion_s)
+
+
 def ramp_sigma2(psd_a2_hz, window_s, current_a):
     """sigma_t^2 = S_i t_r / (2 I^2) for white one-sided current PSD S_i over a ramp window t_r."""
     if psd_a2_hz < 0 or window_s <= 0 or current_a == 0:
@@ -153,15 +189,8 @@ def ramp_sigma2(psd_a2_hz, window_s, current_a):
 
 
 def edge_sigma(sigma_n_s, sigma_p_s):
-    """rms jitter of one edge through one stage: the mean of the NMOS- and PMOS-starved ramps' variances."""
+    """rms jitter of one edge through one stage: the mean of the N and P edges' variances."""
     return math.sqrt((sigma_n_s ** 2 + sigma_p_s ** 2) / 2)
-
-
-def width_sigma(sigma_n_s, sigma_p_s, n_passes, stages=STAGES):
-    """rms pulse-width error after n passes: each pass, each stage adds one N and one P ramp, independent."""
-    if n_passes <= 0:
-        raise RingNoiseError("width_sigma: passes must be above zero")
-    return math.sqrt(stages * n_passes * (sigma_n_s ** 2 + sigma_p_s ** 2))
 
 
 def to_lsb(time_s, lsb_s=A_LSB_S):
@@ -200,14 +229,21 @@ def _check_spectrum(freq, psd, f_low):
         raise RingNoiseError("spectrum: frequencies must be finite, positive and rising; PSD finite")
     if np.any(psd < 0):
         raise RingNoiseError("spectrum: negative PSD")
-    if f_low < freq[0] * (1 - 1e-9):
+    if not math.isfinite(f_low) or f_low < freq[0] * (1 - 1e-9):
         raise RingNoiseError(f"spectrum starts at {freq[0]:g} Hz, above the lowest frequency {f_low:g} Hz needed")
+    if f_low >= freq[-1]:
+        raise RingNoiseError(f"lowest frequency {f_low:g} Hz is above the spectrum's top")
     return freq, psd
 
 
-def accumulated_variance(freq, psd, window_s, t_loop_s, n_passes, f_low=F_LOW_HZ):
+def _window(grid, window_s):
+    """|transform|^2 of a unit window of length t: [sin(pi f t) / (pi f)]^2."""
+    return (np.sin(math.pi * grid * window_s) / (math.pi * grid)) ** 2
+
+
+def accumulated_variance(freq, psd, window_s, t_loop_s, n_passes, f_low):
     """int S(f) [sin(pi f t_r)/(pi f)]^2 [sin(pi n f T)/sin(pi f T)]^2 df, from f_low up, the tail
-    above the spectrum's top taken as flat (as in ramp_variance).
+    above the spectrum's top taken as flat.
 
     Charge variance (C^2, for S in A^2/Hz) of n ramps of length t_r, one every T, of the same device.
     Below f_b = 1/(2T) the Fejer factor is taken exactly on a grid finer than 1/(40 n T); above it
@@ -223,17 +259,15 @@ def accumulated_variance(freq, psd, window_s, t_loop_s, n_passes, f_low=F_LOW_HZ
         grid = np.geomspace(f_low, f_b, points)
         x = grid * t_loop_s
         fejer = (np.sin(math.pi * n_passes * x) / np.sin(math.pi * x)) ** 2
-        window = (np.sin(math.pi * grid * window_s) / (math.pi * grid)) ** 2
-        total += np.trapezoid(_interp_loglog(freq, psd, grid) * window * fejer, grid)
+        total += np.trapezoid(_interp_loglog(freq, psd, grid) * _window(grid, window_s) * fejer, grid)
     if freq[-1] > f_b:
         grid = np.geomspace(max(f_b, f_low), freq[-1], 4000)
-        window = (np.sin(math.pi * grid * window_s) / (math.pi * grid)) ** 2
-        total += n_passes * np.trapezoid(_interp_loglog(freq, psd, grid) * window, grid)
+        total += n_passes * np.trapezoid(_interp_loglog(freq, psd, grid) * _window(grid, window_s), grid)
     total += n_passes * psd[-1] / (2 * math.pi ** 2 * freq[-1])
     return float(total)
 
 
-def window_mean_variance(freq, psd, span_s, f_low=F_LOW_HZ):
+def window_mean_variance(freq, psd, span_s, f_low):
     """Variance of the mean over a span T_c of a noise of one-sided PSD S: int S sinc^2(pi f T_c) df."""
     freq, psd = _check_spectrum(freq, psd, f_low)
     if span_s <= 0:
@@ -271,8 +305,71 @@ def _pass_sum(freq, period_s, count):
     return np.exp(-1j * (count - 1) * x) * ratio
 
 
-def common_width_variance(freq, s_n, s_p, s_np, windows, currents, delays, n_passes, lsb_s=A_LSB_S,
-                          f_low=F_LOW_HZ):
+def _transform(grid, window_s):
+    """Transform of a unit window of length t starting at 0: (1 - exp(-j 2 pi f t)) / (j 2 pi f)."""
+    return (1 - np.exp(-2j * math.pi * grid * window_s)) / (2j * math.pi * grid)
+
+
+def stage_width_variance(freq, psd, gains, windows, t_loop_s, n_passes, f_low, lsb_s=A_LSB_S):
+    """Width variance (s^2) over a conversion from the noise x(t) of one device that moves both
+    edges of its stage's pulse (a gate's threshold), each edge by its own gain.
+
+    gains, windows: {"lead": ..., "trail": ...}; an edge shifts by gain * int x dt over its window
+    (for a gate, +-1 / (slope t_w), the sign that of the shift). Pass m (m < ceil(n)) has its
+    leading edge at m T and its trailing edge at n a + m (T - a); the width moves by the trailing
+    shifts less the leading ones:
+
+        G(f) = g_t W_t(f) exp(-j 2 pi f n a) P(f, T - a) - g_l W_l(f) P(f, T),   sigma^2 = int S |G|^2 df
+
+    P the pass sum, W a window's transform. Taken exactly below 1/(2T) on a grid finer than
+    1/(40 n T); above it the edges are taken as incoherent (n (|g_t W_t|^2 + |g_l W_l|^2)), the
+    tail above the spectrum's top flat."""
+    freq, psd = _check_spectrum(freq, psd, f_low)
+    if set(gains) != {"lead", "trail"} or set(windows) != {"lead", "trail"}:
+        raise RingNoiseError("stage_width_variance: gains and windows need 'lead' and 'trail'")
+    if min(windows.values()) <= 0 or not all(math.isfinite(g) for g in gains.values()):
+        raise RingNoiseError("stage_width_variance: windows must be above zero and gains finite")
+    if n_passes < 1 or lsb_s <= 0 or t_loop_s <= max(windows.values()) or t_loop_s <= lsb_s:
+        raise RingNoiseError("stage_width_variance: needs n >= 1, a > 0 and windows and a below T")
+    count = int(math.ceil(n_passes - 1e-9))
+    first_width = n_passes * lsb_s
+    f_b = min(0.5 / t_loop_s, freq[-1])
+    total = 0.0
+    if f_b > f_low:
+        step = 1 / (40 * count * t_loop_s * f_b)
+        points = int(math.ceil(math.log(f_b / f_low) / math.log1p(step))) + 1
+        grid = np.geomspace(f_low, f_b, points)
+        lead = gains["lead"] * _transform(grid, windows["lead"]) * _pass_sum(grid, t_loop_s, count)
+        trail = gains["trail"] * _transform(grid, windows["trail"]) * \
+            np.exp(-2j * math.pi * grid * first_width) * _pass_sum(grid, t_loop_s - lsb_s, count)
+        total += np.trapezoid(_interp_loglog(freq, psd, grid) * np.abs(trail - lead) ** 2, grid)
+    if freq[-1] > f_b:
+        grid = np.geomspace(max(f_b, f_low), freq[-1], 4000)
+        weight = sum(gains[edge] ** 2 * _window(grid, windows[edge]) for edge in ("lead", "trail"))
+        total += count * np.trapezoid(_interp_loglog(freq, psd, grid) * weight, grid)
+    total += count * (gains["lead"] ** 2 + gains["trail"] ** 2) * psd[-1] / (2 * math.pi ** 2 * freq[-1])
+    return float(total)
+
+
+def gate_gains(slope_n, slope_p, window_n, window_p, falling_input_n):
+    """Lead and trail gains of a gate for both stage parities: (odd stages, even stages).
+
+    slope_*: the gate input's slope magnitude at its trip point on the stage's N and P edge;
+    window_*: t_w on each. falling_input_n: True when the gate's input falls on the N edge (the
+    trip inverter: s falls), False when it rises (the output inverter: OUT_BAR rises). A threshold
+    noise v_n (added to the input) delays a falling input's crossing by v_n / slope and advances a
+    rising one's. Odd stages take the N edge as the leading one, even stages the P edge."""
+    if min(slope_n, slope_p, window_n, window_p) <= 0:
+        raise RingNoiseError("gate_gains: slopes and windows must be above zero")
+    sign_n = 1.0 if falling_input_n else -1.0
+    g_n = sign_n / (slope_n * window_n)
+    g_p = -sign_n / (slope_p * window_p)
+    odd = ({"lead": g_n, "trail": g_p}, {"lead": window_n, "trail": window_p})
+    even = ({"lead": g_p, "trail": g_n}, {"lead": window_p, "trail": window_n})
+    return odd, even
+
+
+def common_width_variance(freq, s_n, s_p, s_np, windows, currents, delays, n_passes, f_low, lsb_s=A_LSB_S):
     """Width variance (s^2) over a conversion from a current noise that every stage shares (the bias lines).
 
     s_n, s_p: one-sided PSDs of that noise in the N and P ramps' currents (A^2/Hz); s_np: their cross
@@ -306,8 +403,7 @@ def common_width_variance(freq, s_n, s_p, s_np, windows, currents, delays, n_pas
     trail_sum = np.exp(-2j * math.pi * grid * first_width) * _pass_sum(grid, t_loop - lsb_s, count)
     gains = {}
     for kind in "np":
-        phase = 2 * math.pi * grid * windows[kind]
-        transform = (1 - np.exp(-1j * phase)) / (2j * math.pi * grid)
+        transform = _transform(grid, windows[kind])
         inside_lead = sum(np.exp(-2j * math.pi * grid * t) for t, k in lead if k == kind)
         inside_trail = sum(np.exp(-2j * math.pi * grid * t) for t, k in trail if k == kind)
         gains[kind] = transform / currents[kind] * (inside_lead * lead_sum - inside_trail * trail_sum)
@@ -334,6 +430,14 @@ def flicker_coefficient(freq, psd, decade=10.0):
     return float(np.exp(np.mean(np.log(psd[band] * freq[band]))))
 
 
+def split_flicker(freq, psd):
+    """(K, line K/f, rest): the 1/f line and what is left above it, never below zero."""
+    freq = np.asarray(freq, float)
+    k = flicker_coefficient(freq, psd)
+    line = k / freq
+    return k, line, np.maximum(np.asarray(psd, float) - line, 0)
+
+
 def ramp_variance(freq, psd, window_s):
     """int S(f) [sin(pi f t_r) / (pi f)]^2 df over the spectrum, plus its tail above the top taken as
     flat (mean of sin^2 = 1/2): the charge variance of one ramp. For flat S it is S t_r / 2."""
@@ -341,8 +445,7 @@ def ramp_variance(freq, psd, window_s):
     if window_s <= 0:
         raise RingNoiseError("ramp_variance: window must be above zero")
     grid = np.geomspace(freq[0], freq[-1], 20000)
-    window = (np.sin(math.pi * grid * window_s) / (math.pi * grid)) ** 2
-    body = np.trapezoid(_interp_loglog(freq, psd, grid) * window, grid)
+    body = np.trapezoid(_interp_loglog(freq, psd, grid) * _window(grid, window_s), grid)
     return float(body + psd[-1] / (2 * math.pi ** 2 * freq[-1]) + psd[0] * window_s ** 2 * freq[0])
 
 
@@ -361,34 +464,50 @@ def crossing(time, value, level, rising, after=None):
     raise RingNoiseError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} after {after}")
 
 
-def edge_figures(time, v_in, v_s, v_t, v_out, v_m, vdd):
-    """Per input edge: stage delay (input VDD/2 to output VDD/2); ramp window t_r, from the input at
-    VDD/2 to the restoring inverter's output t at VDD/2 (the charge that s collects until t decides
-    sets that time, through the slow Miller end of the ramp near V_M too); s's level 0.2 ns before the
-    input crossing; the midpoint of s between that level and V_M, and its slope there (over +-5 % of
-    the swing to V_M).
+def _slope_at(time, value, level, rising, after, span=SLOPE_SPAN_V):
+    """Slope magnitude (V/s) through level, over +-span about it, and the time it crosses level."""
+    first, second = (level - span, level + span) if rising else (level + span, level - span)
+    t1 = crossing(time, value, first, rising, after=after)
+    t2 = crossing(time, value, second, rising, after=t1)
+    return 2 * span / (t2 - t1), crossing(time, value, level, rising, after=t1)
 
-    Input rising -> s falls (NMOS-starved, key 'n'); input falling -> s rises (PMOS-starved, key 'p')."""
+
+def edge_figures(time, v_in, v_s, v_bar, v_out, v_trip, v_output, vdd):
+    """Per input edge of the stage under test:
+
+    delay_s   input at VDD/2 to OUT at VDD/2
+    window_s  ramp window: input at VDD/2 to OUT_BAR (the trip output) at VDD/2
+    mid_v     s halfway through the window (held there for the ramp's noise); slope_v_s its slope there
+    trip_slope_v_s, trip_window_s      s at the trip point V_M, and from there to OUT_BAR at VDD/2
+    output_slope_v_s, output_window_s  OUT_BAR at the output inverter's V_O, and from there to OUT at VDD/2
+
+    Input rising: s falls (N ramp, key 'n'); input falling: s rises (P ramp, key 'p')."""
     time = np.asarray(time, float)
     figures = {}
     half = vdd / 2
     for key, rising_in in (("n", True), ("p", False)):
         s_rises = not rising_in
         t_in = crossing(time, v_in, half, rising_in)
+        t_bar = crossing(time, v_bar, half, rising_in, after=t_in)
         t_out = crossing(time, v_out, half, not rising_in, after=t_in)
-        t_t = crossing(time, v_t, half, rising_in, after=t_in)
         start = float(np.interp(t_in - 0.2e-9, time, v_s))
-        if (start - v_m) * (1 if s_rises else -1) >= 0:
-            raise RingNoiseError(f"edge {key}: s starts at {start:.3f} V, on the wrong side of V_M = {v_m:.3f} V")
-        if not t_in < t_t < t_out:
-            raise RingNoiseError(f"edge {key}: t does not switch between the input and the output")
-        mid = (start + v_m) / 2
-        delta = 0.05 * abs(start - v_m)
-        first, second = (mid - delta, mid + delta) if s_rises else (mid + delta, mid - delta)
-        t1 = crossing(time, v_s, first, s_rises, after=t_in)
-        t2 = crossing(time, v_s, second, s_rises, after=t1)
-        figures[key] = {"t_in_s": t_in, "delay_s": t_out - t_in, "window_s": t_t - t_in, "start_v": start,
-                        "mid_v": mid, "slope_v_s": 2 * delta / (t2 - t1)}
+        if (start - v_trip) * (1 if s_rises else -1) >= 0:
+            raise RingNoiseError(f"edge {key}: s starts at {start:.3f} V, on the wrong side of V_M = {v_trip:.3f} V")
+        if not t_in < t_bar < t_out:
+            raise RingNoiseError(f"edge {key}: OUT_BAR does not switch between the input and OUT")
+        trip_slope, t_trip = _slope_at(time, v_s, v_trip, s_rises, after=t_in)
+        output_slope, t_output = _slope_at(time, v_bar, v_output, rising_in, after=t_in)
+        if not (t_in < t_trip < t_bar < t_out and t_trip < t_output < t_out):
+            raise RingNoiseError(f"edge {key}: crossings out of order (input {t_in:.4g}, s at V_M {t_trip:.4g}, "
+                                 f"OUT_BAR {t_bar:.4g}, OUT_BAR at V_O {t_output:.4g}, OUT {t_out:.4g})")
+        t_mid = (t_in + t_bar) / 2
+        mid = float(np.interp(t_mid, time, v_s))
+        span = 0.01e-9
+        slope = abs(float(np.interp(t_mid + span, time, v_s) - np.interp(t_mid - span, time, v_s))) / (2 * span)
+        figures[key] = {"t_in_s": t_in, "delay_s": t_out - t_in, "window_s": t_bar - t_in, "start_v": start,
+                        "mid_v": mid, "slope_v_s": slope,
+                        "trip_slope_v_s": trip_slope, "trip_window_s": t_bar - t_trip,
+                        "output_slope_v_s": output_slope, "output_window_s": t_out - t_output}
     return figures
 
 
@@ -402,8 +521,66 @@ def supply_charge(time, current, t_from, t_to):
     if inside.sum() < 10 or before.sum() < 2:
         raise RingNoiseError("supply_charge: too few samples")
     standing = float(np.mean(current[before]))
-    charge = -np.trapezoid(current[inside] - standing, time[inside])
-    return float(charge)
+    return float(-np.trapezoid(current[inside] - standing, time[inside]))
+
+
+# ---------------------------------------------------------------- the stage's netlist (tested)
+
+def _logical_lines(text):
+    """SPICE lines with '+' continuations joined, comments and inline '$' comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def stage_interface(text):
+    """The stage's ports and node s, read from the text of cells/ring.spice.
+
+    Returns {"ports": [...], "s": net}; s is the first net of the ring_stage's ring_trip instance.
+    Raises if ring_stage is missing, its ports are not STAGE_PORTS, or no single ring_trip drives from s."""
+    lines = _logical_lines(text)
+    body, ports = None, None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == STAGE_NAME:
+            ports, body = [w for w in words[2:] if "=" not in w], []
+        elif body is not None and words[0].lower() == ".ends":
+            break
+        elif body is not None:
+            body.append(words)
+    else:
+        if body is not None:
+            raise RingNoiseError(f"{STAGE_NAME} has no .ends")
+    if body is None:
+        raise RingNoiseError(f"no .subckt {STAGE_NAME} in the ring netlist")
+    if [p.upper() for p in ports] != list(STAGE_PORTS):
+        raise RingNoiseError(f"{STAGE_NAME} ports {ports}, expected {list(STAGE_PORTS)}")
+    trips = [w for w in body if w[0][0].lower() == "x" and [x for x in w if "=" not in x][-1].lower() == TRIP_NAME]
+    if len(trips) != 1 or len(trips[0]) < 3:
+        raise RingNoiseError(f"{STAGE_NAME} holds {len(trips)} {TRIP_NAME} instances, expected one: node s unknown")
+    s_net = trips[0][1]
+    if s_net.upper() in STAGE_PORTS:
+        raise RingNoiseError(f"the {TRIP_NAME} input {s_net} is a port, not the starved node")
+    # local bias resistors: a resistor from the VBN (VBP) port to the N (P) starver's gate
+    gates = {}
+    for words in body:
+        nodes = [w for w in words if "=" not in w]
+        if words[0][0].lower() == "x" and nodes[-1].lower() in RESISTORS and len(nodes) >= 4:
+            for key, port in (("n", "VBN"), ("p", "VBP")):
+                ends = [nodes[1], nodes[2]]
+                if port in [end.upper() for end in ends]:
+                    other = ends[1] if ends[0].upper() == port else ends[0]
+                    if key in gates or other.upper() in STAGE_PORTS:
+                        raise RingNoiseError(f"{STAGE_NAME}: no single local resistor on {port}")
+                    gates[key] = other
+    return {"ports": [p.upper() for p in ports], "s": s_net, "gates": gates if set(gates) == {"n", "p"} else None}
 
 
 # ---------------------------------------------------------------- ngspice output
@@ -459,16 +636,42 @@ def model_lines(corner):
             f".lib {folder}/cornerRES.lib res_{corner.get('res', 'typ')}"]
 
 
-def bias_lines(scale):
-    """The dac of cells/dac.spice on an ideal IREF of 10 uA * scale, awake, its shrink leg at code 16."""
-    # TRIM high puts the shrink leg on T[4:0], so the code does not hang on the latches' DC state
-    return ["vbias vb 0 {vdd}", f"ibias vb iref {IREF_A * scale:.6g}",
-            "xdac iref 0 vb 0 0 0 0 0 0 0 0 0 vb 0 code0 code1 code2 code3 code4 vbn vbp vbs vb vb 0 dac"]
+def bias_lines():
+    """The dac of cells/dac.spice on an ideal IREF of 10 uA, awake, its shrink leg at code 16.
+
+    Ports: IREF PD CLR TRIM C0..C4 T0..T4 LOAD CODE0..4 VBN VBNS VBP VBPS VBSN VBSP VDDA VDDA_SW VSS;
+    VBNS and VBPS tied to the lines as in the macro. TRIM high puts the shrink leg on T[4:0], so the
+    code does not hang on the latches' DC state."""
+    return ["vbias vb 0 {vdd}", f"ibias vb iref {IREF_A:.6g}",
+            "xdac iref 0 0 vb 0 0 0 0 0 0 0 0 0 vb 0 code0 code1 code2 code3 code4 "
+            "vbn vbn vbp vbp vbsn vbsp vb vb 0 dac"]
 
 
-def stage(name, inp, out, vbn, vbp, supply):
-    """A ring_stage on its own supply, both clamps off: CLAMP_HIGH at the supply, CLAMP_LOW at 0."""
-    return f"x{name} {inp} {out} {supply} 0 {vbn} {vbp} {supply} 0 ring_stage"
+def stage(name, nets):
+    """A ring_stage instance; nets maps each of STAGE_PORTS to a net."""
+    missing = [port for port in STAGE_PORTS if port not in nets]
+    if missing:
+        raise RingNoiseError(f"stage {name}: no net for {missing}")
+    return f"x{name} " + " ".join(nets[port] for port in STAGE_PORTS) + f" {STAGE_NAME}"
+
+
+def held_stage(name, vbn, vbp, inp="0", in_bar="{vdd}", out_bar=None):
+    """A stage on its own supply vs<name>, both clamps off (CLAMP_HIGH at the supply, CLAMP_LOW at 0),
+    its input pair from sources, OUT on o<name> and OUT_BAR on ob<name> unless given."""
+    supply = f"vs{name}"
+    lines = [f"vs{name} {supply} 0 {{vdd}}", f"vi{name} i{name} 0 {inp}", f"vib{name} ib{name} 0 {in_bar}",
+             stage(name, {"IN": f"i{name}", "IN_BAR": f"ib{name}", "OUT": f"o{name}",
+                          "OUT_BAR": out_bar or f"ob{name}", "CLAMP_HIGH": supply, "CLAMP_LOW": "0",
+                          "VBN": vbn, "VBP": vbp, "VDDA_SW": supply, "VSS": "0"})]
+    return lines
+
+
+def idle_loads(count, vbn="vbn", vbp="vbp"):
+    """Resting stages on the lines, so that they carry the ring's twelve starver gates."""
+    lines = []
+    for k in range(count):
+        lines += held_stage(f"l{k}", vbn, vbp)
+    return lines
 
 
 def header(title, corner):
@@ -476,50 +679,74 @@ def header(title, corner):
             f".include {ROOT / 'cells' / 'ring.spice'}", f".include {ROOT / 'cells' / 'dac.spice'}"]
 
 
-def tran_deck(corner, scale, c_add_f):
-    vdd = corner["vdd"]
-    lines = header(f"ring stage transient, scale {scale:g}", corner) + bias_lines(scale)
+def tran_deck(corner, info):
+    """Chain of three stages, the middle one under test; DC sweeps of the two gates' trip points."""
+    s = info["s"]
+    lines = header("ring stage transient", corner) + bias_lines()
     lines += [f"vs{i} vs{i} 0 {{vdd}}" for i in range(3)]
     lines += [f"vin src 0 pulse(0 {{vdd}} 1n {EDGE_PS}p {EDGE_PS}p {PULSE_NS:g}n 100n)", "rin src in0 50",
-              stage("0", "in0", "in1", "vbn", "vbp", "vs0"), stage("1", "in1", "out1", "vbn", "vbp", "vs1"),
-              stage("2", "out1", "out2", "vbn", "vbp", "vs2")]
-    if c_add_f > 0:
-        lines += [f"xa{i} x{i}.s 0 cparasitic c={c_add_f:.4g}f" for i in range(3)]
-    # static trip point of the restoring inverter: s swept by a source, input low
-    lines += ["vsq vsq 0 {vdd}", "vqi inq 0 0", stage("q", "inq", "outq", "vbn", "vbp", "vsq"), "vq xq.s 0 0"]
+              f"vinb srcb 0 pulse({{vdd}} 0 {1000 - LEAD_PS}p {EDGE_PS}p {EDGE_PS}p {PULSE_NS * 1000:g}p 100n)",
+              "rinb srcb inb0 50"]
+    chain = (("0", "in0", "inb0", "in1", "ob0"), ("1", "in1", "ob0", "out1", "ob1"), ("2", "out1", "ob1", "out2", "ob2"))
+    for name, inp, in_bar, out, out_bar in chain:
+        lines.append(stage(name, {"IN": inp, "IN_BAR": in_bar, "OUT": out, "OUT_BAR": out_bar,
+                                  "CLAMP_HIGH": f"vs{name}", "CLAMP_LOW": "0", "VBN": "vbn", "VBP": "vbp",
+                                  "VDDA_SW": f"vs{name}", "VSS": "0"}))
+    # trip points: the trip inverter with s swept, the output inverter with OUT_BAR swept
+    lines += held_stage("q", "vbn", "vbp") + [f"vq xq.{s} 0 0"]
+    lines += held_stage("p", "vbn", "vbp", out_bar="obp") + ["vp obp 0 0"]
+    lines += idle_loads(STAGES - 5)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save v(in1) v(x1.s) v(x1.t) v(out1) i(vs1) v(xq.t)",
+              f"save v(in1) v(x1.{s}) v(ob1) v(out1) i(vs1) v(obq) v(op)",
               f"tran 2p {TRAN_STOP_NS:g}n 0 {TRAN_STEP_PS}p",
-              "wrdata tran.txt v(in1) v(x1.s) v(x1.t) v(out1) i(vs1)",
-              f"dc vq 0 {vdd:g} 0.001",
-              "wrdata trip.txt v(xq.t)",
+              f"wrdata tran.txt v(in1) v(x1.{s}) v(ob1) v(out1) i(vs1)",
+              f"dc vq 0 {corner['vdd']:g} 0.001",
+              "wrdata trip.txt v(obq)",
+              f"dc vp 0 {corner['vdd']:g} 0.001",
+              "wrdata output.txt v(op)",
               "echo ring_tran_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def noise_deck(corner, scale, mid_n_v, mid_p_v):
-    """Held operating points of both ramps, with the bias lines' noise (f, r) and without it (fl, rl)."""
-    lines = header(f"ring stage noise, scale {scale:g}", corner) + bias_lines(scale)
+def noise_deck(corner, info, mid_n_v, mid_p_v, v_trip, v_output):
+    """Held operating points: both ramps with the bias lines' noise (f, r), without it (fl, rl) and
+    without the local resistors' (fg, rg); the trip inverter (g) and the output inverter (o)."""
+    s = info["s"]
+    lines = header("ring stage noise", corner) + bias_lines()
     # noiseless buffered low-pass copies of the bias lines (corner far below 1 Hz) for the local-only
     # copies; the buffer keeps the filter from loading the lines
     lines += ["eqn vbnb 0 vbn 0 1", "rqn vbnb vbnq 1k noisy=0", "cqn vbnq 0 1e6",
               "eqp vbpb 0 vbp 0 1", "rqp vbpb vbpq 1k noisy=0", "cqp vbpq 0 1e6"]
-    # s held between its resting rail and V_M; t held at its old rail, so the bypass of the active
-    # starver is off and OUT (the kick dummies' gates) sits at its old rail, as during the ramp
-    copies = (("f", "vbn", "vbp", "{vdd}", mid_n_v, "0"), ("r", "vbn", "vbp", "0", mid_p_v, "{vdd}"),
-              ("fl", "vbnq", "vbpq", "{vdd}", mid_n_v, "0"), ("rl", "vbnq", "vbpq", "0", mid_p_v, "{vdd}"))
-    for name, bn, bp, v_in, v_s, v_t in copies:
-        lines += [f"vs{name} vs{name} 0 {{vdd}}", f"vi{name} i{name} 0 {v_in}",
-                  stage(name, f"i{name}", f"o{name}", bn, bp, f"vs{name}"),
-                  f"vh{name} x{name}.s 0 {v_s:.6f}", f"vt{name} x{name}.t 0 {v_t}"]
-    # current noise to voltage (1 ohm), as magnitudes: the NMOS ramp's source current is negative
+    # ramps: s held halfway through its window, OUT_BAR at its old rail; IN_BAR as the previous
+    # stage's trip output sits during the edge (low on the N edge, high on the P edge)
+    copies = (("f", "vbn", "vbp", "{vdd}", "0", mid_n_v, "0"), ("r", "vbn", "vbp", "0", "{vdd}", mid_p_v, "{vdd}"),
+              ("fl", "vbnq", "vbpq", "{vdd}", "0", mid_n_v, "0"), ("rl", "vbnq", "vbpq", "0", "{vdd}", mid_p_v, "{vdd}"),
+              ("fg", "vbnq", "vbpq", "{vdd}", "0", mid_n_v, "0"), ("rg", "vbnq", "vbpq", "0", "{vdd}", mid_p_v, "{vdd}"))
+    for name, bn, bp, v_in, v_bar_in, v_s, v_bar in copies:
+        lines += held_stage(name, bn, bp, v_in, v_bar_in)
+        lines += [f"vh{name} x{name}.{s} 0 {v_s:.6f}", f"vt{name} ob{name} 0 {v_bar}"]
+    # fg, rg: the starvers' gates held at the quiet lines by noiseless buffers, so the local
+    # resistors' noise stays out (their share is the local copies' less these); with no local
+    # resistor found, they are the local copies again
+    for name in ("fg", "rg"):
+        if info.get("gates"):
+            lines += [f"eg{name}n x{name}.{info['gates']['n']} 0 vbnq 0 1",
+                      f"eg{name}p x{name}.{info['gates']['p']} 0 vbpq 0 1"]
+    # gates: input held at the trip point (ac 1), output held at mid-supply
+    lines += held_stage("g", "vbnq", "vbpq") + [f"vhg xg.{s} 0 dc {v_trip:.6f} ac 1", "vtg obg 0 {vdd/2}"]
+    lines += held_stage("o", "vbnq", "vbpq") + [f"vho obo 0 dc {v_output:.6f} ac 1", "vto oo 0 {vdd/2}"]
+    lines += idle_loads(STAGES - 2)
+    # current noise to voltage (1 ohm), as magnitudes: the N ramp's source current is negative
     lines += ["hft hft 0 vhf -1", "hrt hrt 0 vhr 1", "hfl hfl 0 vhfl -1", "hrl hrl 0 vhrl 1",
-              "hs1 hsa 0 vhf -1", "hs2 hsum hsa vhr 1", "vac nac 0 dc 0 ac 1"]
+              "hfg hfg 0 vhfg -1", "hrg hrg 0 vhrg 1",
+              "hs1 hsa 0 vhf -1", "hs2 hsum hsa vhr 1", "hg hg 0 vtg 1", "ho ho 0 vto 1", "vac nac 0 dc 0 ac 1"]
+    inputs = {"hg": "vhg", "ho": "vho"}
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
-              "print i(vhf) i(vhr) i(vhfl) i(vhrl) v(vbn) v(vbp)"]
+              "print i(vhf) i(vhr) i(vhfl) i(vhrl) i(vhfg) i(vhrg) i(vtg) i(vto) v(vbn) v(vbp)"]
     for k, out in enumerate(NOISE_OUTPUTS):
-        lines += [f"noise v({out}) vac dec {NOISE_POINTS_PER_DECADE} {F_LOW_HZ:g} {F_HIGH_HZ:g}",
-                  f"setplot noise{2 * k + 1}", f"wrdata nz_{out}.txt onoise_spectrum"]
+        lines += [f"noise v({out}) {inputs.get(out, 'vac')} dec {NOISE_POINTS_PER_DECADE} {F_SWEEP_LOW_HZ:g} {F_HIGH_HZ:g}",
+                  f"setplot noise{2 * k + 1}"]
+        lines.append(f"wrdata nz_{out}.txt onoise_spectrum" + (" inoise_spectrum" if out in GATE_OUTPUTS else ""))
     lines += ["echo ring_noise_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -533,61 +760,101 @@ def run(deck, folder, name, done_word):
     return log
 
 
-def tran_figures(folder, corner):
+def tran_figures(folder, corner, info):
     vdd = corner["vdd"]
-    data = read_columns(Path(folder) / "tran.txt", ("v(in1)", "v(x1.s)", "v(x1.t)", "v(out1)", "i(vs1)"))
-    trip = read_columns(Path(folder) / "trip.txt", ("v(xq.t)",))
-    v_m = crossing(trip[:, 0], trip[:, 1], vdd / 2, rising=False)
+    folder = Path(folder)
+    data = read_columns(folder / "tran.txt", ("v(in1)", f"v(x1.{info['s']})", "v(ob1)", "v(out1)", "i(vs1)"))
+    trip = read_columns(folder / "trip.txt", ("v(obq)",))
+    output = read_columns(folder / "output.txt", ("v(op)",))
+    v_trip = crossing(trip[:, 0], trip[:, 1], vdd / 2, rising=False)
+    v_output = crossing(output[:, 0], output[:, 1], vdd / 2, rising=False)
     time = data[:, 0]
-    edges = edge_figures(time, data[:, 1], data[:, 2], data[:, 3], data[:, 4], v_m, vdd)
+    edges = edge_figures(time, data[:, 1], data[:, 2], data[:, 3], data[:, 4], v_trip, v_output, vdd)
     first = min(edge["t_in_s"] for edge in edges.values()) - 0.2e-9
     last = max(edge["t_in_s"] + edge["delay_s"] for edge in edges.values())
     if time[-1] < last + 2e-9:
         raise RingNoiseError("transient ends before the stage has settled after its last edge")
     charge = supply_charge(time, data[:, 5], first, time[-1])
-    return {"v_m": v_m, "edges": edges, "q_stage_c": charge}
+    return {"v_trip": v_trip, "v_output": v_output, "edges": edges, "q_stage_c": charge}
 
 
 def noise_figures(folder, log):
-    op = read_values(log, ("i(vhf)", "i(vhr)", "i(vhfl)", "i(vhrl)", "v(vbn)", "v(vbp)"))
-    spectra = {}
+    op = read_values(log, ("i(vhf)", "i(vhr)", "i(vhfl)", "i(vhrl)", "i(vhfg)", "i(vhrg)", "i(vtg)", "i(vto)",
+                           "v(vbn)", "v(vbp)"))
+    spectra, referred = {}, {}
     for out in NOISE_OUTPUTS:
-        data = read_columns(Path(folder) / f"nz_{out}.txt", ("onoise_spectrum",))
-        if abs(data[0, 0] - F_LOW_HZ) > 1e-6 * F_LOW_HZ or abs(data[-1, 0] - F_HIGH_HZ) > 1e-6 * F_HIGH_HZ:
+        names = ("onoise_spectrum", "inoise_spectrum") if out in GATE_OUTPUTS else ("onoise_spectrum",)
+        data = read_columns(Path(folder) / f"nz_{out}.txt", names)
+        if abs(data[0, 0] - F_SWEEP_LOW_HZ) > 1e-6 * F_SWEEP_LOW_HZ or abs(data[-1, 0] - F_HIGH_HZ) > 1e-6 * F_HIGH_HZ:
             raise RingNoiseError(f"nz_{out}.txt spans {data[0, 0]:g} to {data[-1, 0]:g} Hz")
         spectra[out] = (data[:, 0], data[:, 1] ** 2)  # density in V/sqrt(Hz) (1 ohm: A/sqrt(Hz)) -> PSD
-    if -op["i(vhf)"] <= 0 or op["i(vhr)"] <= 0:
+        if out in GATE_OUTPUTS:
+            referred[out] = (data[:, 0], data[:, 2] ** 2)  # input-referred, V^2/Hz
+    if min(-op["i(vhf)"], op["i(vhr)"], -op["i(vhfl)"], op["i(vhrl)"], -op["i(vhfg)"], op["i(vhrg)"]) <= 0:
         raise RingNoiseError(f"held ramps carry no current: {op}")
-    return op, spectra
+    return op, spectra, referred
 
 
 # ---------------------------------------------------------------- the estimate
 
-def estimate(corner, tran, op, spectra, n_passes=None, f_low=F_LOW_HZ):
-    """All figures of one scale from its transient and noise results."""
+def gate_width_variance(freq, psd, edges, slope_key, window_key, falling_input_n, t_loop, n, f_low):
+    """Width variance of a conversion from one gate in every stage: six odd and six even stages."""
+    odd, even = gate_gains(edges["n"][slope_key], edges["p"][slope_key], edges["n"][window_key],
+                           edges["p"][window_key], falling_input_n)
+    return sum(STAGES // 2 * stage_width_variance(freq, psd, gains, windows, t_loop, n, f_low)
+               for gains, windows in (odd, even))
+
+
+def estimate(corner, tran, op, spectra, referred, n_passes=None):
+    """All figures from the transient and noise results."""
     n = passes() if n_passes is None else n_passes
     vdd = corner["vdd"]
     e = tran["edges"]
     currents = {"n": -op["i(vhfl)"], "p": op["i(vhrl)"]}
     local = {"n": spectra["hfl"], "p": spectra["hrl"]}
     t_loop = STAGES / 2 * (e["n"]["delay_s"] + e["p"]["delay_s"])
-    sigma2_white, var_white, var_slow, white, flicker = {}, {}, {}, {}, {}
+    t_conv = conversion_time(t_loop, n)
+    f_low = record_low_frequency(t_conv)
+    figures = {}
+    # starvers: each sets one edge of its stage, once a pass
+    ramp_thermal, starver_thermal, starver_flicker, flicker, white, resistor, shorter = {}, {}, {}, {}, {}, {}, {}
     for key in "np":
         freq, psd = local[key]
+        # the local resistor's share: what holding the starver's gate removes (at GHz the held gate
+        # adds a little, as it no longer follows the drain through C_gd: that part is not counted)
+        share = np.maximum(psd - spectra["hfg" if key == "n" else "hrg"][1], 0)
+        resistor[key] = accumulated_variance(freq, share, e[key]["window_s"], t_loop, n, f_low) / currents[key] ** 2
         window = e[key]["window_s"]
-        flicker[key] = flicker_coefficient(freq, psd)
-        line = flicker[key] / freq
-        rest = np.maximum(psd - line, 0)
-        sigma2_white[key] = ramp_variance(freq, rest, window) / currents[key] ** 2
-        white[key] = float(np.interp(math.log(1e8), np.log(freq), psd - line))
-        # the rest is not white below the local RC's corner: its ramps a pass apart are weighted as the 1/f line's
-        var_white[key] = accumulated_variance(freq, rest, window, t_loop, n, f_low) / currents[key] ** 2
-        var_slow[key] = accumulated_variance(freq, line, window, t_loop, n, f_low) / currents[key] ** 2
-    sigma_n, sigma_p = math.sqrt(sigma2_white["n"]), math.sqrt(sigma2_white["p"])
-    sigma_e = edge_sigma(sigma_n, sigma_p)
-    w_independent = width_sigma(sigma_n, sigma_p, n)
-    w_white = math.sqrt(STAGES * (var_white["n"] + var_white["p"]))
-    w_slow = math.sqrt(STAGES * (var_slow["n"] + var_slow["p"]))
+        flicker[key], line, rest = split_flicker(freq, psd)
+        white[key] = float(np.interp(math.log(1e8), np.log(freq), rest))
+        ramp_thermal[key] = ramp_variance(freq, rest, window) / currents[key] ** 2
+        starver_thermal[key] = accumulated_variance(freq, rest, window, t_loop, n, f_low) / currents[key] ** 2
+        starver_flicker[key] = accumulated_variance(freq, line, window, t_loop, n, f_low) / currents[key] ** 2
+        short = window - e[key]["trip_window_s"] / 2
+        if short <= 0:
+            raise RingNoiseError(f"edge {key}: the trip inverter's window {e[key]['trip_window_s']:.3g} s is "
+                                 f"longer than twice the ramp's {window:.3g} s")
+        shorter[key] = (accumulated_variance(freq, rest, short, t_loop, n, f_low) / currents[key] ** 2,
+                        accumulated_variance(freq, line, short, t_loop, n, f_low) / currents[key] ** 2)
+    # gates: each moves both edges of its stage
+    gates = {}
+    for out, name, slope_key, window_key, falling in (("hg", "trip", "trip_slope_v_s", "trip_window_s", True),
+                                                      ("ho", "output", "output_slope_v_s", "output_window_s", False)):
+        freq, psd = referred[out]
+        k, line, rest = split_flicker(freq, psd)
+        gates[name] = {
+            "k": k, "white": float(np.interp(math.log(1e8), np.log(freq), rest)),
+            "thermal": gate_width_variance(freq, rest, e, slope_key, window_key, falling, t_loop, n, f_low),
+            "flicker": gate_width_variance(freq, line, e, slope_key, window_key, falling, t_loop, n, f_low),
+            "edge": {key: ramp_variance(freq, rest, e[key][window_key]) /
+                     (e[key][slope_key] * e[key][window_key]) ** 2 for key in "np"}}
+    w_starver_thermal = math.sqrt(STAGES * (starver_thermal["n"] + starver_thermal["p"]))
+    w_starver_flicker = math.sqrt(STAGES * (starver_flicker["n"] + starver_flicker["p"]))
+    w_resistor = math.sqrt(STAGES * (resistor["n"] + resistor["p"]))
+    w_channel = math.sqrt(max(w_starver_thermal ** 2 - w_resistor ** 2, 0))
+    w_gate_thermal = {name: math.sqrt(g["thermal"]) for name, g in gates.items()}
+    w_gate_flicker = {name: math.sqrt(g["flicker"]) for name, g in gates.items()}
+    w_thermal = math.sqrt(w_starver_thermal ** 2 + sum(w ** 2 for w in w_gate_thermal.values()))
     # bias lines: the part of the held currents' noise that the noiseless copies lack
     freq = spectra["hft"][0]
     s_nb = np.maximum(spectra["hft"][1] - spectra["hfl"][1], 0)
@@ -596,137 +863,128 @@ def estimate(corner, tran, op, spectra, n_passes=None, f_low=F_LOW_HZ):
     cross = np.clip(cross, -np.sqrt(s_nb * s_pb), np.sqrt(s_nb * s_pb))
     w_bias = math.sqrt(common_width_variance(
         freq, s_nb, s_pb, cross, {key: e[key]["window_s"] for key in "np"}, currents,
-        {key: e[key]["delay_s"] for key in "np"}, n, f_low=f_low))
-    w_total = math.sqrt(w_white ** 2 + w_slow ** 2 + w_bias ** 2)
+        {key: e[key]["delay_s"] for key in "np"}, n, f_low))
+    w_total = math.sqrt(w_thermal ** 2 + w_starver_flicker ** 2 + w_gate_flicker["trip"] ** 2 +
+                        w_gate_flicker["output"] ** 2 + w_bias ** 2)
     c_n = e["n"]["window_s"] / currents["n"]
     c_p = e["p"]["window_s"] / currents["p"]
     half = STAGES / 2
     s_loop = half ** 2 * (c_n ** 2 * s_nb + c_p ** 2 * s_pb + 2 * c_n * c_p * cross)
-    t_conv = n * t_loop
-    loop_shift = math.sqrt(window_mean_variance(freq, np.maximum(s_loop, 0), t_conv, f_low))
-    v_rms = {line: math.sqrt(window_mean_variance(*spectra[line], t_conv, f_low)) for line in ("vbn", "vbp", "vbs")}
+    loop_shift = math.sqrt(window_mean_variance(freq, np.maximum(s_loop, 0), n * t_loop, f_low))
+    v_rms = {line: math.sqrt(window_mean_variance(*spectra[line], n * t_loop, f_low))
+             for line in ("vbn", "vbp", "vbsn", "vbsp")}
     e_pass = STAGES * vdd * tran["q_stage_c"]
-    c_node = {key: currents[key] / e[key]["slope_v_s"] for key in "np"}
-    return {
+    edge_variance = {key: ramp_thermal[key] + sum(g["edge"][key] for g in gates.values()) for key in "np"}
+    sigma_e = edge_sigma(math.sqrt(edge_variance["n"]), math.sqrt(edge_variance["p"]))
+    # rms of a gate's input-referred 1/f over the record's band, up to 1/(n T): the slow part
+    gate_slow_uv = {name: 1e6 * math.sqrt(g["k"] * math.log(1 / (n * t_loop) / f_low)) for name, g in gates.items()}
+    figures.update({
         "i_n_ua": currents["n"] * 1e6, "i_p_ua": currents["p"] * 1e6,
-        "c_node_ff": c_node["n"] * 1e15,
-        "c_node_n_ff": c_node["n"] * 1e15, "c_node_p_ff": c_node["p"] * 1e15,
-        "v_m": tran["v_m"],
+        "c_node_n_ff": currents["n"] / e["n"]["slope_v_s"] * 1e15, "c_node_p_ff": currents["p"] / e["p"]["slope_v_s"] * 1e15,
+        "v_trip": tran["v_trip"], "v_output": tran["v_output"], "vbn_v": op["v(vbn)"], "vbp_v": op["v(vbp)"],
+        "mid_n_v": e["n"]["mid_v"], "mid_p_v": e["p"]["mid_v"],
         "delay_n_ps": e["n"]["delay_s"] * 1e12, "delay_p_ps": e["p"]["delay_s"] * 1e12,
         "window_n_ps": e["n"]["window_s"] * 1e12, "window_p_ps": e["p"]["window_s"] * 1e12,
-        "t_loop_ns": t_loop * 1e9, "passes": n, "t_conv_us": t_conv * 1e6,
-        "s_white_n": white["n"], "s_white_p": white["p"],
-        "jitter_n_ps": sigma_n * 1e12, "jitter_p_ps": sigma_p * 1e12, "jitter_edge_ps": sigma_e * 1e12,
-        "width_white_ps": w_white * 1e12, "width_slow_ps": w_slow * 1e12, "width_bias_ps": w_bias * 1e12,
-        "width_independent_ps": w_independent * 1e12,
-        "noise_5ns_white_lsb": to_lsb(w_white), "noise_5ns_slow_lsb": to_lsb(w_slow),
-        "noise_5ns_bias_lsb": to_lsb(w_bias),
-        "noise_5ns_lsb": to_lsb(w_total),
-        "bias_loop_shift_ps": loop_shift * 1e12,
-        "bias_count_lsb_1pct": to_lsb(MISMATCH * n * loop_shift),
-        "vbn_slow_uv": v_rms["vbn"] * 1e6, "vbp_slow_uv": v_rms["vbp"] * 1e6, "vbs_slow_uv": v_rms["vbs"] * 1e6,
-        "vbn_v": op["v(vbn)"], "vbp_v": op["v(vbp)"],
+        "trip_slope_n_v_ns": e["n"]["trip_slope_v_s"] * 1e-9, "trip_slope_p_v_ns": e["p"]["trip_slope_v_s"] * 1e-9,
+        "trip_window_n_ps": e["n"]["trip_window_s"] * 1e12, "trip_window_p_ps": e["p"]["trip_window_s"] * 1e12,
+        "output_slope_n_v_ns": e["n"]["output_slope_v_s"] * 1e-9, "output_slope_p_v_ns": e["p"]["output_slope_v_s"] * 1e-9,
+        "output_window_n_ps": e["n"]["output_window_s"] * 1e12, "output_window_p_ps": e["p"]["output_window_s"] * 1e12,
+        "t_loop_ns": t_loop * 1e9, "passes": n, "t_conversion_us": t_conv * 1e6,
+        "t_record_ms": RECORD_CONVERSIONS * t_conv * 1e3, "f_low_hz": f_low,
+        "s_white_n": white["n"], "s_white_p": white["p"], "flicker_n": flicker["n"], "flicker_p": flicker["p"],
+        "trip_white_nv": math.sqrt(gates["trip"]["white"]) * 1e9, "trip_flicker_uv": math.sqrt(gates["trip"]["k"]) * 1e6,
+        "output_white_nv": math.sqrt(gates["output"]["white"]) * 1e9,
+        "output_flicker_uv": math.sqrt(gates["output"]["k"]) * 1e6,
+        "trip_slow_uv": gate_slow_uv["trip"], "output_slow_uv": gate_slow_uv["output"],
+        "gm_trip_us": math.sqrt(spectra["hg"][1][0] / referred["hg"][1][0]) * 1e6,
+        "gm_output_us": math.sqrt(spectra["ho"][1][0] / referred["ho"][1][0]) * 1e6,
+        "jitter_n_ps": math.sqrt(edge_variance["n"]) * 1e12, "jitter_p_ps": math.sqrt(edge_variance["p"]) * 1e12,
+        "jitter_edge_ps": sigma_e * 1e12,
+        "width_starver_thermal_ps": w_starver_thermal * 1e12, "width_starver_channel_ps": w_channel * 1e12,
+        "width_resistor_ps": w_resistor * 1e12,
+        "width_starver_thermal_short_ps": math.sqrt(STAGES * (shorter["n"][0] + shorter["p"][0])) * 1e12,
+        "width_starver_flicker_short_ps": math.sqrt(STAGES * (shorter["n"][1] + shorter["p"][1])) * 1e12, "width_trip_thermal_ps": w_gate_thermal["trip"] * 1e12,
+        "width_output_thermal_ps": w_gate_thermal["output"] * 1e12, "width_thermal_ps": w_thermal * 1e12,
+        "width_starver_flicker_ps": w_starver_flicker * 1e12, "width_trip_flicker_ps": w_gate_flicker["trip"] * 1e12,
+        "width_output_flicker_ps": w_gate_flicker["output"] * 1e12, "width_bias_ps": w_bias * 1e12,
+        "width_total_ps": w_total * 1e12,
+        "noise_5ns_thermal_lsb": to_lsb(w_thermal), "noise_5ns_starver_flicker_lsb": to_lsb(w_starver_flicker),
+        "noise_5ns_trip_flicker_lsb": to_lsb(w_gate_flicker["trip"]),
+        "noise_5ns_output_flicker_lsb": to_lsb(w_gate_flicker["output"]),
+        "noise_5ns_bias_lsb": to_lsb(w_bias), "noise_5ns_lsb": to_lsb(w_total),
+        "bias_loop_shift_ps": loop_shift * 1e12, "bias_count_lsb_1pct": to_lsb(MISMATCH * n * loop_shift),
+        "vbn_slow_uv": v_rms["vbn"] * 1e6, "vbp_slow_uv": v_rms["vbp"] * 1e6,
+        "vbsn_slow_uv": v_rms["vbsn"] * 1e6, "vbsp_slow_uv": v_rms["vbsp"] * 1e6,
         "q_stage_fc": tran["q_stage_c"] * 1e15, "e_pass_pj": e_pass * 1e12,
         "e_ring_5ns_pj": ring_energy(tran["q_stage_c"], vdd, n) * 1e12,
         "fom_dbc_hz": fom_dbc_hz(sigma_e, t_loop, e_pass),
-        "c_node_n_f": c_node["n"], "c_node_p_f": c_node["p"],
-        "flat_jitter_n_ps": math.sqrt(ramp_sigma2(white["n"], e["n"]["window_s"], currents["n"])) * 1e12,
-        "flat_jitter_p_ps": math.sqrt(ramp_sigma2(white["p"], e["p"]["window_s"], currents["p"])) * 1e12,
-        "flicker_n": flicker["n"], "flicker_p": flicker["p"], "f_low": f_low,
-    }
+    })
+    return figures
 
 
-def simulate(corner, folder, f_low=F_LOW_HZ):
-    """Run every deck of the trade; return ({scale: figures}, C_s at 1x, {scale: added C in fF})."""
+def simulate(corner, folder):
+    """Run the transient, then the noise deck at the operating points it gives; return the figures."""
     folder = Path(folder)
-
-    def tran_job(scale, c_add_f, tag):
-        sub = folder / f"tran_{scale:g}{tag}"
-        sub.mkdir(exist_ok=True)
-        tables.spiceinit(sub)
-        run(tran_deck(corner, scale, c_add_f), sub, "tran", "ring_tran_done")
-        return tran_figures(sub, corner)
-
-    def noise_job(scale, tran):
-        sub = folder / f"noise_{scale:g}"
-        sub.mkdir(exist_ok=True)
-        tables.spiceinit(sub)
-        e = tran["edges"]
-        log = run(noise_deck(corner, scale, e["n"]["mid_v"], e["p"]["mid_v"]), sub, "noise", "ring_noise_done")
-        return noise_figures(sub, log)
-
-    def loop(tran):
-        e = tran["edges"]
-        return STAGES / 2 * (e["n"]["delay_s"] + e["p"]["delay_s"]), STAGES / 2 * (e["n"]["window_s"] + e["p"]["window_s"])
-
-    def gather(jobs):
-        return {key: job.result() for key, job in jobs.items()}
-
-    trans, noises, added = {}, {}, {}
-    firsts = [s for s in SCALES if s <= 1]
-    rest = [s for s in SCALES if s > 1]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=MAX_RUNS) as pool:
-        trans.update(gather({s: pool.submit(tran_job, s, 0.0, "") for s in firsts}))
-        added.update({s: 0.0 for s in firsts})
-        noises.update(gather({s: pool.submit(noise_job, s, trans[s]) for s in firsts}))
-        base = trans[1.0]["edges"]
-        c_s = -noises[1.0][0]["i(vhfl)"] / base["n"]["slope_v_s"]  # falling ramp: the rising one starts by charge sharing
-        if not 0 < c_s < 1e-12:
-            raise RingNoiseError(f"node capacitance of s at 1x is {c_s * 1e15:.3g} fF: not plausible")
-        target = loop(trans[1.0])[0]
-        # first guess (k - 1) C_s; then a step from the ramps' share of the loop (which grows about as
-        # the node capacitance, k C_s); then a secant step through the two, to bring the loop delay back
-        guess = {s: (s - 1) * c_s * 1e15 for s in rest}
-        first = gather({s: pool.submit(tran_job, s, guess[s], "_guess1") for s in rest})
-        step = {}
-        for s in rest:
-            t_loop, ramps = loop(first[s])
-            step[s] = guess[s] + (target - t_loop) / ramps * s * c_s * 1e15
-        second = gather({s: pool.submit(tran_job, s, step[s], "_guess2") for s in rest})
-        for s in rest:
-            t1, t2 = loop(first[s])[0], loop(second[s])[0]
-            added[s] = step[s] if t2 == t1 else step[s] + (target - t2) * (step[s] - guess[s]) / (t2 - t1)
-            if not added[s] > 0:
-                raise RingNoiseError(f"scale {s:g}: the loop delay can't be kept by adding capacitance ({added[s]:.3g} fF)")
-        trans.update(gather({s: pool.submit(tran_job, s, added[s], "") for s in rest}))
-        noises.update(gather({s: pool.submit(noise_job, s, trans[s]) for s in rest}))
-    return {s: estimate(corner, trans[s], *noises[s], f_low=f_low) for s in SCALES}, c_s, added
+    info = stage_interface((ROOT / "cells" / "ring.spice").read_text())
+    tran_folder = folder / "tran"
+    tran_folder.mkdir(parents=True, exist_ok=True)
+    tables.spiceinit(tran_folder)
+    run(tran_deck(corner, info), tran_folder, "tran", "ring_tran_done")
+    tran = tran_figures(tran_folder, corner, info)
+    noise_folder = folder / "noise"
+    noise_folder.mkdir(parents=True, exist_ok=True)
+    tables.spiceinit(noise_folder)
+    e = tran["edges"]
+    log = run(noise_deck(corner, info, e["n"]["mid_v"], e["p"]["mid_v"], tran["v_trip"], tran["v_output"]),
+              noise_folder, "noise", "ring_noise_done")
+    return estimate(corner, tran, *noise_figures(noise_folder, log)), info
 
 
-def report(corner, results, c_s, added):
-    one = results[1.0]
-    lines = [f"# ring stage noise estimate from .noise at the ramp's held operating point (an estimate: ngspice has "
-             f"no periodic noise analysis); corner {corner['name']}, schematic with estimated wire loads, "
-             f"bias from the dac of cells/dac.spice",
-             f"# n = (T + T0)/a = {one['passes']:.1f} passes at T = 5 ns, T0 = 0.64 ns, a = 25 ps; 1/f integrated "
-             f"from {one['f_low']:g} Hz (assumed: time since the two-point calibration)",
-             f"# stage: I_N = {one['i_n_ua']:.3g} uA, I_P = {one['i_p_ua']:.3g} uA, C_s = I/slope at mid-ramp "
-             f"{one['c_node_n_ff']:.3g} fF falling (rising: {one['c_node_p_ff']:.3g} fF, mid-ramp falls in the charge sharing "
-             f"with the starver's drain), "
-             f"V_M = {one['v_m']:.3f} V, VBN = {one['vbn_v']:.3f} V, VBP = {one['vbp_v']:.3f} V",
+FIGURES = ("t_loop_ns", "passes", "t_conversion_us", "t_record_ms", "f_low_hz",
+           "jitter_edge_ps", "jitter_n_ps", "jitter_p_ps",
+           "width_starver_thermal_ps", "width_starver_channel_ps", "width_resistor_ps", "width_trip_thermal_ps", "width_output_thermal_ps",
+           "width_starver_flicker_ps", "width_trip_flicker_ps", "width_output_flicker_ps", "width_bias_ps",
+           "width_total_ps",
+           "noise_5ns_thermal_lsb", "noise_5ns_starver_flicker_lsb", "noise_5ns_trip_flicker_lsb",
+           "noise_5ns_output_flicker_lsb", "noise_5ns_bias_lsb", "noise_5ns_lsb",
+           "fom_dbc_hz", "bias_loop_shift_ps", "bias_count_lsb_1pct",
+           "vbn_slow_uv", "vbp_slow_uv", "vbsn_slow_uv", "vbsp_slow_uv", "q_stage_fc", "e_pass_pj", "e_ring_5ns_pj")
+
+
+def report(corner, one, info):
+    lines = [f"# ring stage noise estimate from .noise at held operating points (an estimate: ngspice has no periodic "
+             f"noise analysis); corner {corner['name']}, schematic with estimated wire loads, {STAGE_NAME} of "
+             f"cells/ring.spice as read now (node s: {info['s']}), bias from the dac of cells/dac.spice on 10 uA",
+             f"# n = (T + T0)/a = {one['passes']:.1f} passes at T = 5 ns, T0 = 0.64 ns, a = 25 ps; one conversion "
+             f"{one['t_conversion_us']:.3f} us (n + {WATCHDOG_LOOPS:g} loops of {one['t_loop_ns']:.2f} ns, "
+             f"{REARM_CLOCKS} clocks of {CLOCK_PERIOD_S * 1e9:g} ns); record of {RECORD_CONVERSIONS} conversions "
+             f"{one['t_record_ms']:.3f} ms: 1/f integrated from {one['f_low_hz']:.4g} Hz",
+             f"# stage: I_N = {one['i_n_ua']:.3g} uA, I_P = {one['i_p_ua']:.3g} uA (held halfway: s at "
+             f"{one['mid_n_v']:.3f} and {one['mid_p_v']:.3f} V), C_s = I/slope there {one['c_node_n_ff']:.3g} fF "
+             f"falling, {one['c_node_p_ff']:.3g} fF rising; VBN = {one['vbn_v']:.3f} V, VBP = {one['vbp_v']:.3f} V",
              f"# delay: input rising {one['delay_n_ps']:.0f} ps, falling {one['delay_p_ps']:.0f} ps; ramp window "
              f"N {one['window_n_ps']:.0f} ps, P {one['window_p_ps']:.0f} ps",
-             f"# current noise less its 1/f line, at 100 MHz: N {one['s_white_n']:.3g}, P {one['s_white_p']:.3g} A^2/Hz; "
-             f"1/f line K/f: K_N {one['flicker_n']:.3g}, K_P {one['flicker_p']:.3g} A^2",
-             f"# flat-white formula S t_r/(2 I^2) with S at 100 MHz: N {one['flat_jitter_n_ps']:.3f} ps, "
-             f"P {one['flat_jitter_p_ps']:.3f} ps (the printed jitter weighs the whole spectrum by the ramp window)"]
-    lines.append(f"# white width {one['width_white_ps']:.1f} ps with the Fejer weight; independent passes, "
-                 f"sqrt(24 n) sigma_e: {one['width_independent_ps']:.1f} ps")
-    figures = ("jitter_edge_ps", "jitter_n_ps", "jitter_p_ps", "t_loop_ns", "width_white_ps", "width_slow_ps",
-               "width_bias_ps", "noise_5ns_white_lsb", "noise_5ns_slow_lsb", "noise_5ns_bias_lsb", "noise_5ns_lsb",
-               "fom_dbc_hz", "bias_loop_shift_ps",
-               "bias_count_lsb_1pct", "vbn_slow_uv", "vbp_slow_uv", "vbs_slow_uv", "q_stage_fc", "e_pass_pj", "e_ring_5ns_pj")
-    lines += [f"{name} = {one[name]:.6g}" for name in figures]
-    lines.append("# trade: stage current and node capacitance of s scaled together, C added at s so that the loop "
-                 "delay stays (0.5x can't remove C: its delay grows)")
-    lines.append("# scale  I_N_uA  C_add_fF  C_s_fF  t_loop_ns  jitter_edge_ps  noise_5ns_lsb(white)  noise_5ns_lsb(1/f)  "
-                 "noise_5ns_lsb(bias)  noise_5ns_lsb(all)  e_ring_5ns_pj  fom_dbc_hz")
-    for scale in SCALES:
-        r = results[scale]
-        lines.append(f"# {scale:5.2g}  {r['i_n_ua']:6.2f}  {added[scale]:8.2f}  {r['c_node_ff']:6.2f}  {r['t_loop_ns']:9.2f}  "
-                     f"{r['jitter_edge_ps']:14.3f}  {r['noise_5ns_white_lsb']:20.3f}  {r['noise_5ns_slow_lsb']:18.3f}  "
-                     f"{r['noise_5ns_bias_lsb']:19.3f}  {r['noise_5ns_lsb']:18.3f}  {r['e_ring_5ns_pj']:13.1f}  "
-                     f"{r['fom_dbc_hz']:10.1f}")
+             f"# trip inverter: V_M = {one['v_trip']:.3f} V, slope of s there N {one['trip_slope_n_v_ns']:.3f}, "
+             f"P {one['trip_slope_p_v_ns']:.3f} V/ns, window to OUT_BAR N {one['trip_window_n_ps']:.0f}, "
+             f"P {one['trip_window_p_ps']:.0f} ps; input-referred 1/f {one['trip_flicker_uv']:.3g} uV/sqrt(Hz) at 1 Hz, "
+             f"{one['trip_slow_uv']:.3g} uV rms over the record's band to 1/(n T), thermal {one['trip_white_nv']:.3g} "
+             f"nV/sqrt(Hz) at 100 MHz; gm {one['gm_trip_us']:.3g} uS",
+             f"# output inverter: V_O = {one['v_output']:.3f} V, slope of OUT_BAR there N {one['output_slope_n_v_ns']:.3f}, "
+             f"P {one['output_slope_p_v_ns']:.3f} V/ns, window to OUT N {one['output_window_n_ps']:.0f}, "
+             f"P {one['output_window_p_ps']:.0f} ps; input-referred 1/f {one['output_flicker_uv']:.3g} uV/sqrt(Hz) at "
+             f"1 Hz, {one['output_slow_uv']:.3g} uV rms over the record's band, thermal {one['output_white_nv']:.3g} "
+             f"nV/sqrt(Hz) at 100 MHz; gm {one['gm_output_us']:.3g} uS",
+             f"# starvers' current noise less its 1/f line, at 100 MHz: N {one['s_white_n']:.3g}, P {one['s_white_p']:.3g} "
+             f"A^2/Hz; 1/f line K/f: K_N {one['flicker_n']:.3g}, K_P {one['flicker_p']:.3g} A^2",
+             f"# local resistors found: {'N ' + info['gates']['n'] + ', P ' + info['gates']['p'] if info.get('gates') else 'none'}; "
+             "starvers' thermal split into the local resistors' share (what holding the starvers' gates removes) and the rest "
+             "(channel, switch)",
+             f"# starvers with the window ending t_w/2 after s passes V_M (N {one['window_n_ps'] - one['trip_window_n_ps'] / 2:.0f}, "
+             f"P {one['window_p_ps'] - one['trip_window_p_ps'] / 2:.0f} ps): thermal {one['width_starver_thermal_short_ps']:.1f} ps, "
+             f"1/f {one['width_starver_flicker_short_ps']:.1f} ps (against the printed {one['width_starver_thermal_ps']:.1f} and "
+             f"{one['width_starver_flicker_ps']:.1f})",
+             "# width at 5 ns, ps: thermal (starvers, their split, trip, output), 1/f (starvers, trip, output), bias lines, total"]
+    lines += [f"{name} = {one[name]:.6g}" for name in FIGURES]
     return "\n".join(lines)
 
 
@@ -734,19 +992,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", default="typical", help="a [[corner]] name of signoff/gurtick.limits.toml")
     parser.add_argument("--keep", help="keep decks, logs and data in this folder (default: a temporary one)")
-    parser.add_argument("--f-low", type=float, default=F_LOW_HZ,
-                        help=f"lowest frequency of the 1/f integrals, Hz, at least {F_LOW_HZ:g} (default {F_LOW_HZ:g})")
     args = parser.parse_args(argv)
-    if not (math.isfinite(args.f_low) and args.f_low >= F_LOW_HZ):
-        raise RingNoiseError(f"--f-low must be at least {F_LOW_HZ:g} Hz")
     found = {c["name"]: c for c in tables.corners()}
     if args.corner not in found:
         raise RingNoiseError(f"no corner {args.corner!r}; known: {', '.join(found)}")
     with tempfile.TemporaryDirectory(prefix="gurtick-ringnoise-") as scratch:
         folder = Path(args.keep or scratch)
         folder.mkdir(parents=True, exist_ok=True)
-        results, c_s, added = simulate(found[args.corner], folder, args.f_low)
-    print(report(found[args.corner], results, c_s, added))
+        figures, info = simulate(found[args.corner], folder)
+    print(report(found[args.corner], figures, info))
     return 0
 
 

@@ -486,6 +486,66 @@ See the section "a over supply" below: measured with the lsb bench at typical.
       eleven minimum keepers.
     The dac has 206 PSP devices (161 after round 2, 183 after round 1); the element 6.
 
+47. **The ring stage at its planned size (review findings R11, R12, R23, R24, R29, R30, R34, R37).**
+    Three rounds on cells/ring.spice (development decks in build/dev ring, ring2 and ring3; the
+    project's bench benches/ring_loop.sp: ring and shrink element on bench replica bias, a 1.5 ns and
+    a 4 ns pulse, passes 2 to 7; typical, 2026-12-23). The stage: starvers at the rails behind a
+    50 kohm local gate resistor each (no local capacitor), switches next to the starved node s, a
+    trip inverter of 2.8 um2 (subcircuit ring_trip), one output inverter, tail devices that finish s
+    after the trip and idle holds, driven by the previous stage's trip output, that keep each
+    starver drain at its rail until its own edge starts. Figures of the three rounds:
+
+    | round | starvers N / P | loop sigma, 20 samples | hot crossing | energy, 5 ns conversion | width slope |
+    |---|---|---|---|---|---|
+    | 1 | 7u/4u 70 uA / 16u/3u 50 uA | 21.5 ps | 227 mV | 478 pJ | -5 % to +3 % |
+    | 2 | 3.8u/4u 38 uA / 6u/3u 19 uA | 20.4 ps | 171 mV | 275 pJ | -1.4 ps a ns (ideal bias) |
+    | 3 | 4.2u/4u / 5.6u/3u (dac replicas) | 21.5 ps | 186 mV | 276 pJ | about half of round 2's |
+
+    Rows ring_loop_sigma (at most 12 ps) and ring_crossing_hot (at most 50 mV) stay unmet after
+    these three attempts. Failures met, with their cause and fix:
+    - A node made only of trip gates fell fast near the rails and kicked t to -0.35 V; the stage
+      switched with s at 0.2 V. Fix: trip devices at L 0.5 to 1.2 um.
+    - Rise and fall out of balance at equal current density (N fall 0.8 to 1.0 ns, P rise 0.3 to
+      0.5 ns): the pulse died in its first pass. Fix: the N starver run at twice the P current and
+      V_M near 0.6 V.
+    - A large starver's channel charge moves onto s at every edge start (s jumps 0.2 to 0.43 V of
+      its 0.6 V swing). It is the same at every edge once the drain has settled; with a fixed L and
+      current density its share is fixed.
+    - History through the starver drain: the tail's turn-off kick left sp 7 mV off, and a P edge
+      1.5 ns later was 17 ps faster than one 5 ns later. Fix: the idle holds.
+    - Starver gate kicks on a shared line raised VBN by 15 mV an edge and grew the pulse by 88 ps a
+      pass. Fix: the 50 kohm local resistor, so each gate sees its own edge's kick once a pass.
+    - The other edge's switch and tail turn-off lift the idle starver's drain by 15 and 11 mV; the
+      triode channel couples this onto the local gate, and the charge that leaks through the
+      50 kohm before the next edge depends on the gap: a slope of -3.0 ps over ten stages from 2 to
+      5 ns. Stiffer holds (P hold 0.5 to 1.5 um) halve it; 5 and 3 um holds remove it at an energy
+      the ring cannot pay. A larger local capacitor shortened the loop (the held gate stores the
+      channel charge) and an RC near the width scale made the slope five times worse.
+    - A 0.75 um switch dropped 0.27 V at 50 uA and put the starver in triode near V_M; its
+      threshold then set the ramp (0.65 ps per mV, loop sigma 31 to 38 ps). Fix: 2 and 3.2 um
+      switches (0.33 ps per mV).
+    - Three small inverters after the trip each added 0.3 ps per mV of their threshold. Fix: one
+      output inverter (NMOS at L 0.26 um), the tail buffer outside the width path.
+    - Cascoded trip drains slowed the trip (crossing 112 to 144 mV); trip devices enabled per edge
+      kicked t to -0.37 V. Both dropped. The crossing follows sqrt(2 C_t (VDD/2) S / gm) at the
+      trip point; 50 mV needs about six times the trip inverter's gm over its load, about 90 pJ more
+      a conversion.
+    Sigma split (round 2, 9 seeds each, other devices without mismatch): switches 15.9 ps, output
+    inverter 13.4 ps, trip inverter 8.3 ps, shrink element 6.4 ps, starvers 3.7 ps. Each gate in the
+    width path adds about 2 sigma_Vt / slope; the L 0.13 um gates cost 2 to 4 ps a stage each at
+    4 to 12 V/ns. The starvers' share is far below the plan's estimate and the trip point is not the
+    main term: the next round needs the small gates out of the width path, or larger, within the
+    energy.
+    The shrink against width through the shrink-curve bench with the real dac at code 16
+    (`SHRINK_CODES=16 signoff sim signoff/gurtick.toml shrink_curve --corner typical`, 2026-12-23),
+    before and after round 3: 45.3 / 41.8 / 44.3 / 42.2 / 44.4 / 42.4 / 44.8 / 42.6 ps and 42.1 /
+    37.0 / 39.4 / 38.4 / 40.9 / 39.5 / 42.4 / 39.2 ps at 1.8 to 5.74 ns; pulses of 1.3 ns and less die.
+    Three effects are left: the first passes after an injection lose 10 to 27 ps more than the
+    settled value for 4 to 5 passes (the dac's lines recovering from the ring's start, not
+    verified), consecutive slots alternate by about 2.5 ps (a memory between slots: the bench's
+    quiet time, 10 ns, was near the local RC's 8 ns, and is now 30 ns), and the narrow end loses
+    over 2 % more below about 1.5 ns at that code. The ring has 201 PSP devices.
+
 ## a over supply
 
 Ring, shrink element, dac and pass buffer of this round at typical, code 16 on the trial inputs,
