@@ -393,6 +393,18 @@ def integrate(w: waves.Waves, name: str, start: float, end: float) -> float:
     return sum((times[k + 1] - times[k]) * (values[k] + values[k + 1]) / 2 for k in range(len(times) - 1))
 
 
+BIAS_LINES = ["v(xdut.vbn)", "v(xdut.vbp)", "v(xdut.vbsn)", "v(xdut.vbsp)"]
+
+
+def bias_errors(early: dict[str, float], late: dict[str, float]) -> dict[str, float]:
+    """Each bias line's error at the first hit in mV: its value just before the hit 195 ns after
+    EN against its value just before the hit 100 clocks later, when it has settled."""
+    missing = [line for line in BIAS_LINES if line not in early or line not in late]
+    if missing:
+        raise BenchError(f"wake: no value of {', '.join(missing)} before a hit")
+    return {line[7:-1]: abs(early[line] - late[line]) * 1e3 for line in BIAS_LINES}
+
+
 def bench_wake(corner: Corner) -> None:
     """Power-up with EN low, a first enable in which the code is written, a power-down, and the
     enable that is measured: the code must be kept, the ring must count no pass while idle, and a
@@ -406,11 +418,11 @@ def bench_wake(corner: Corner) -> None:
     with ThreadPoolExecutor(2) as pool:
         for label, k in (("early", k_early), ("late", k_late)):
             run = Run(f"wake_{label}", corner, code, hits=[(hit_time(interval, k), 10e-9)], en_steps=[(T_EN, 1), (t_off, 0), (t_on, 1)],
-                      stop=t_on + 4e-6, extra_save=["v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(code4)"])
+                      stop=t_on + 4e-6, extra_save=["v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(code4)", *BIAS_LINES])
             runs[label] = (run, pool.submit(run.run), k)
         got = {label: (run, future.result(), k) for label, (run, future, k) in runs.items()}
     vh = corner.vddd
-    codes, t_valid = {}, None
+    codes, t_valid, lines = {}, None, {}
     for label, (run, w, k) in got.items():
         t_hit = hit_time(interval, k)
         dones = waves.crossings(w, "done", vh / 2, True, after=t_hit)
@@ -424,10 +436,14 @@ def bench_wake(corner: Corner) -> None:
             t_valid = arms[0] - t_on
             idle = [t for t in waves.crossings(w, "pass", corner.vdd / 2, True, after=t_on) if t < t_hit]
             kept = waves.bits_at(w, [f"code{i}" for i in range(5)], t_on + 150e-9, corner.vdd)
+        # each line just before its run's hit, the ring idle in both runs
+        lines[label] = {line: waves.value_at(w, line[2:-1], t_hit - 1e-9) for line in BIAS_LINES}
     print(f"code_early = {codes['early']}")
     print(f"code_late = {codes['late']}")
     print(f"idle_passes = {len(idle)}")
     print(f"code_kept_errors = {int(kept != code)}")
+    for line, error in bias_errors(lines["early"], lines["late"]).items():
+        print(f"{line}_error_first_hit_mv = {error:.3f}")
     # a first conversion that differs from a settled one by more than 1 LSB is not valid
     valid = abs(codes["early"] - codes["late"]) <= 1
     print(f"first_code_diff = {abs(codes['early'] - codes['late'])}")

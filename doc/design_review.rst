@@ -9,7 +9,7 @@ Design review table
 1. Scope
 --------
 
-This table records each fault found by the reviews of the plan and of the first circuit, with
+This table records each fault found by the reviews of the plan and of the first two circuits, with
 its severity, the fix or the reason for none, and the test or run that shows it closed, or the
 part that will bring one. Severity: F blocks function, R misses a row, H is hygiene. "Open" means
 that no test shows the fix yet. Figures come from the runs named; nothing here was closed by
@@ -136,21 +136,21 @@ the revised plan added R24 to R28.
    * - R11
      - the ring's shrink depends on pulse width: 1 ns reads 5 instead of about 40
      - F
-     - new stage: one starved node finished by a bypass of the active starver, a kick dummy on each
-       starver drain, a local RC on each stage's bias (doc/design-notes.md items 24 to 27)
-     - development runs of 2026-12-22: a stage pair within 0.2 ps from 0.9 to 3 ns with ideal bias.
-       The whole macro at code 5 then read 4.75 LSB at 0.3 ns (design notes item 42). Two causes
-       found in ring-and-shrink decks with ideal bias (design notes item 44): the local RC's
-       residue, met by the stage's other edge, and the odd stages' shared clamp line. A fix, a
-       buffer on each clamp gate and an 8.6 ns local RC, gives 2 to 5 ns within 26.1 to 26.7 ps a
-       pass there and -1.95 LSB at 0.3 ns in the macro at code 5; it is not yet adopted (its trim
-       and wake margin are open, item 44). Open: row function_typical; the shrink-curve bench's
-       +-2 % row is the next issue's
+     - the stage rebuilt at its planned size (design notes item 47): starvers behind a local gate
+       resistor, idle holds that keep each starver drain at its rail until its own edge, tail
+       devices after the trip; three rounds
+     - open. The shrink-curve bench (twelve passes a width, row shrink_linear at the trimmed code)
+       at code 20 reads 26.3 to 30.1 ps over 1.8 to 5.74 ns with consecutive slots alternating by
+       2 to 3 ps, first passes 15 to 35 ps high, and pulses of 1.3 ns and less dying (2026-12-23);
+       the 1 ns interval reads 16, which is 2.5 LSB high after the correction, where the first
+       circuit read 5 (row function_typical, signoff/pending)
    * - R12
      - the loop's own shrink from mismatch exceeds the trim range
      - F
-     - next issue (mismatch sizing, two-sided trim range)
-     - row trim_lands; open
+     - starvers and trip devices sized from the kit's mismatch (R24, R29); two-sided steered trim
+       element of 84 ps (R25)
+     - row ring_loop_sigma, 20 samples: 21.5 ps against 12 (benches/ring_loop.sp, 2026-12-23);
+       open, and row trim_lands waits for the model
    * - R13
      - macro runs voided by co-simulation time reversals, and too slow
      - F
@@ -168,18 +168,21 @@ the revised plan added R24 to R28.
    * - R15
      - FIRED without a pass hangs
      - F
-     - the pass watchdog expires: DONE with ERR
-     - logic bench case; passbuf rows watchdog_*; closed on the blocks
+     - the pass watchdog expires: DONE with ERR when no pass came since FIRED
+     - logic bench case "FIRED with no pass" (row logic_bench, 0 failures, 2026-12-23); passbuf
+       rows watchdog_*; closed on the logic and the blocks
    * - R16
      - passes before FIRED are counted
      - F
-     - a pass while armed sets ERR
-     - open (signoff/pending, armed-pass-err)
+     - a pass while armed before FIRED sets ERR
+     - logic bench cases of stray passes (row logic_bench); closed for the logic
    * - R17
      - power-down sneak path from the kept code
      - R
-     - next issue (isolation gate held by PD on VDDA)
-     - row pd_current; open
+     - a latched bit reaches VDDA_SW only through an isolation NOR held by PD on VDDA
+     - development deck at fast, 105 C, 1.32 V: 0.167 uA from VDDA with code 31 latched (design
+       notes item 46); row pd_current not rerun on this dac, and the ramped pd bench is the next
+       issue's: open
    * - R18
      - the pass buffer's latch can stay set after a runt
      - F
@@ -198,29 +201,36 @@ the revised plan added R24 to R28.
    * - R21
      - flow constraints dropped while the flow passes
      - R
-     - trim-sequencer issue
-     - open
+     - STA-1554 removed (-through, -to, clocked input delays); the synchroniser D pins under
+       set_max_delay; benches/flow/run.py fails on STA-1554 and on an unconstrained endpoint not
+       listed with its reason
+     - flow bench (0 violations, slack met at slow and fast, 2026-12-23); tests/test_flow.py; closed
    * - R22
      - the logic bench misses changes of the ctrl
      - R
-     - the bench gained the watchdog cases and five planted mutants; the reset synchroniser and
-       the remaining cases come with the trim-sequencer issue
-     - logic bench; partly open
+     - reset synchroniser; cases START in wake and in a run, RST_N low mid-conversion and mid-trim;
+       the logic fault trim_keeps_bit_at_target
+     - logic bench and 29 mutants in tests/test_logic.py, all caught; the synchronisers'
+       second-stage clears cannot be seen by any bench (design notes item 45); closed otherwise
    * - R23
      - ring noise 7 times the row
      - R
-     - next issue
-     - row noise_5ns; open
+     - starvers at gm/ID 4 with area, one trip inverter (R34)
+     - make noise: 4.95 LSB at 5 ns over a record of 1000 conversions (design notes, noise of the
+       ring stage); row noise_5ns is the model's; open
    * - R24
      - a loop sigma of 8 ps does not fit the ring's energy
      - R
-     - budget 12 ps (next issue)
-     - open
+     - budget 12 ps; ring energy 276 pJ a 5 ns conversion
+     - row ring_loop_sigma: 21.5 ps (the small gates in the width path, not the starvers, dominate:
+       design notes item 47); open
    * - R25
      - 2 ps steps cannot span the trim range
      - R
-     - steered shrink element (next issue)
-     - row shrink_step; open
+     - steered two-sided element: a from +68.8 to -15.6 ps over codes 0 to 31
+     - row shrink_step (signoff/shrink.toml): largest step 4.2 / 5.7 / 3.9 ps at typical / slow /
+       fast, met on the schematic; the span, 84.3 ps, is 0.7 ps short of the plan's 85; open until
+       drawn
    * - R26
      - neither done detector works
      - F
@@ -230,11 +240,83 @@ the revised plan added R24 to R28.
    * - R27
      - CI cannot run the locked rows in two hours
      - R
-     - next issue (shrink-curve lsb bench, 0.5 s of CPU per ns)
-     - open: CI on a clean clone took 38 minutes (commit b1f60a9, 2026-12-22) with the lsb and
-       conv benches outside it; a macro run at the 10 ps step costs about 1.2 s of CPU per ns
+     - benches keep no store (R32); the cost of each macro run printed from rusage (R31)
+     - open: the lsb and conv benches still run outside CI; CI time in README.md
    * - R28
      - co-simulated counter bits can be lost
      - F
      - bits 1 to 9 count inside the co-simulation; COUNT registered when DONE rises
      - benches/ctrl_cosim.sp row ctrl_count_still; logic bench
+
+5. Review of the second circuit
+-------------------------------
+
+The third round reviewed the ring of one starved node a stage, its mismatch and its simulation
+cost, and a reading of the ring row against the kit added R34 to R37.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 4 30 33
+
+   * - #
+     - failing case
+     - sev
+     - fix
+     - test or run, state
+   * - R29
+     - the stage's loop mismatch is 7 times its budget (sigma 89 ps)
+     - F
+     - the stage rebuilt: 17 um2 starvers at gm/ID 4, a 2.8 um2 trip inverter, 2 and 3.2 um switches
+     - row ring_loop_sigma: 21.5 ps over 20 samples at typical (2026-12-23); open
+   * - R30
+     - R11 open on the closed loop: the 0.3 ns pulse starts near the width where pulses die
+     - R
+     - the rebuilt stage; T0 and the loop by the plan's rules
+     - open: the 0.95 ns pulse dies in its first pass and 1.3 ns after six at code 20 (shrink-curve
+       bench, 2026-12-23); W_lin is near 1.6 ns against 0.3 ns + T0 = 0.94 ns, so the 0.3 ns
+       interval reads 15.15 LSB high (row function_typical, design notes item 49); the former's T0
+       and the loop are unchanged
+   * - R31
+     - a macro run costs 2.6 times its budget
+     - R
+     - fewer devices a stage (16, and the ring 201); rusage figures in every macro run; the largest
+       step checked at half and double
+     - open: about 1.1 s of CPU a ns (README.md); 5 ps steps agree with 10 ps within 0.14 ps a
+       pass and 20 ps steps move the shrink by 2.3 to 2.6 ps, so the step stays at 10 ps (design
+       notes item 48)
+   * - R32
+     - benches reuse each other's runs
+     - H
+     - the run store removed; every bench simulates its own decks
+     - benches/macro.py and its tests (tests/test_macro.py: no earlier waves read); closed
+   * - R33
+     - rows never measured in CI
+     - R
+     - next issue (the lsb and conv benches at their corners in CI)
+     - open
+   * - R34
+     - the 1/f of trip points and starvers, repeated every pass, sets the stage's size
+     - R
+     - the noise estimate counts the trip and output inverters' 1/f and the record of 1000
+       conversions
+     - make noise: trip inverter 1/f 2.62 LSB, starvers' 1/f 1.57 LSB, thermal 3.68 LSB, total
+       4.95 LSB (2026-12-23); open
+   * - R35
+     - bias lines sized by the noise cannot settle within the wake
+     - R
+     - driven lines: replica diodes, one-stage amplifiers and wake helpers (design notes item 46)
+     - rows bias_vbn_settling, bias_vbp_settling (open: 0.58 / 1.13 / 0.95 mV and 2.63 / 1.09 /
+       1.17 mV at typical / slow / fast, three attempts), bias_vbsn_settling and
+       bias_vbsp_settling (met), phase-margin rows (met, 82 to 98 degrees)
+   * - R36
+     - the untrimmed loop asymmetry drifts beyond the +-9 % room
+     - R
+     - steps near 2.75 ps (mean 2.72 ps at typical)
+     - project row lsb-mismatch-drift waits for the model; open
+   * - R37
+     - headroom worst at fast, 105 C, 1.08 V; large trip devices switch late
+     - F
+     - one trip inverter of 2.8 um2 with a light output node; switches sized for the starvers'
+       headroom
+     - row ring_crossing_hot: 186 mV against 50 (benches/ring_loop.sp at fast, 1.08 V,
+       2026-12-23); open

@@ -175,3 +175,21 @@ def test_analysis_cost_garbled_fails():
         macro.analysis_cost(RUSAGE.replace("94.25", "9x4"))
     with pytest.raises(macro.BenchError, match="twice"):
         macro.analysis_cost(RUSAGE + "Transient load time = 1\n")
+
+
+def test_bias_errors_known_answer_both_signs():
+    early = {"v(xdut.vbn)": 0.6712, "v(xdut.vbp)": 0.3630, "v(xdut.vbsn)": 0.5, "v(xdut.vbsp)": 0.7}
+    late = {"v(xdut.vbn)": 0.6700, "v(xdut.vbp)": 0.3655, "v(xdut.vbsn)": 0.5, "v(xdut.vbsp)": 0.7}
+    errors = macro.bias_errors(early, late)
+    # 1.2 mV high on VBN, 2.5 mV low on VBP: both read as their size, in mV
+    assert errors["vbn"] == pytest.approx(1.2, abs=1e-6)
+    assert errors["vbp"] == pytest.approx(2.5, abs=1e-6)
+    assert errors["vbsn"] == pytest.approx(0.0, abs=1e-9)
+    assert macro.bias_errors(late, early) == pytest.approx(errors)
+
+
+def test_bias_errors_missing_line_fails():
+    early = {"v(xdut.vbn)": 0.67, "v(xdut.vbp)": 0.36, "v(xdut.vbsn)": 0.5}
+    late = {"v(xdut.vbn)": 0.67, "v(xdut.vbp)": 0.36, "v(xdut.vbsn)": 0.5, "v(xdut.vbsp)": 0.7}
+    with pytest.raises(macro.BenchError):
+        macro.bias_errors(early, late)

@@ -15,22 +15,22 @@ rows of the specification are not met yet. signoff/pending lists each one with i
 
 ```
  VDDA ─► pdsw ─► VDDA_SW (analog)      VDDD ─► pdsw ─► VDDD_SW (logic)     EN ─► pdsw ─► PD, RST_N
- IREF 10 uA ─► dac ─► VBN, VBP (ring legs)   VBS (shrink leg: 5-bit code; code latches on VDDA)
+ IREF 10 uA ─► dac ─► VBN, VBP (driven ring lines)   VBSN, VBSP (steered trim legs: 5-bit code; latches on VDDA)
  HIT, CLK ─► former ─INJ─► ring [merge + 12 starved stages] ─OUT─┬─► passbuf ─PASS─► counter ─► COUNT[9:0]
                 │ ▲ RST        ▲ FB, CLR                        │        (ripple, kit cells)
              EDGE, FIRED       └──────── shrink ◄───────────────┘
- CLK ─► ctrl (clock-gated): wake, arm, done, flags, code load ─► RST, CLR, DONE, OVF, ERR, LOAD
+ CLK ─► ctrl (clock-gated): wake, arm, done, flags, trim sequencer ─► RST, CLR, DONE, OVF, ERR, LOAD, TRIAL
 ```
 
 | block | file | what it is |
 |---|---|---|
 | former | cells/former.spice | latch-based pulse former: INJ = interval + T0 (0.61 to 0.74 ns), dead zone 0.2 to 0.25 ns, arms only once HIT was low, EDGE marks the CLK edge that ended the interval |
-| ring | cells/ring.spice | merge OR(INJ, FB) and 12 inverting stages: a current-starved node finished by a bypass of the active starver, kick dummies, a local RC on the bias, two restoring inverters; CLR clamps each starved node to its resting level |
-| shrink | cells/shrink.spice | non-inverting; its leading edge is starved by the code-set VBS leg |
-| dac | cells/dac.spice | mirrors IREF into VBN, VBP and the 5-bit binary-weighted VBS leg (separate unit instances and dummies); code latches on always-on VDDA, trial/latched code selector |
+| ring | cells/ring.spice | merge OR(INJ, FB) and 12 inverting stages: starvers at gm/ID 4 (17 um2 each, 38 and 19 uA) behind a 50 kohm local gate resistor, switches next to the starved node, a 2.8 um2 trip inverter, one output inverter, tail devices and idle holds that keep each starver drain at its rail until its own edge; CLR clamps each starved node to its resting level |
+| shrink | cells/shrink.spice | non-inverting trim element: its leading edge starved by VBSN, its trailing edge by VBSP, whose currents the code steers between them |
+| dac | cells/dac.spice | replica diodes of the ring's starvers and one-stage amplifiers driving VBN and VBP, wake helpers for the first 270 to 370 ns; the trim legs steered by binary groups of 0.15 um fingers; code latches on always-on VDDA (data from TRIAL while TRIM is high, else CODE_IN), reaching the switched domain only through an isolation gate held by PD; trial/latched code selector |
 | passbuf | cells/passbuf.spice | Schmitt trigger, minimum-width latch reset from its own delayed output, PASS low in power-down; pass watchdog (DONE_RAW about 1.5 loop delays after the last pass) |
 | pdsw | cells/pdsw.spice | PMOS headers, each gate driven from its own rail; level shifter; RST_N |
-| counter, ctrl | rtl/*.sv | ripple counter of toggle flops (bit 0 and PASSED on kit-cell transistors in macro runs, bits 1 to 9 inside the ctrl); ctrl with wake count, done on DONE_RAW, ERR, OVF, early end at 320, its clock stopped while the ring runs, COUNT registered at DONE |
+| counter, ctrl, trim | rtl/*.sv | ripple counter of toggle flops (bit 0 and PASSED on kit-cell transistors in macro runs, bits 1 to 9 inside the ctrl); ctrl with a reset synchroniser, wake count, done on DONE_RAW, ERR on a ring full, on no pass since FIRED and on a pass before FIRED, OVF, early end at 320, its clock stopped while the ring runs, COUNT registered at DONE; trim sequencer (rtl/gurtick_trim.sv): five-step binary search toward D = N - N' = 80, then D checked in 72 to 90, TRIM_OK with one LOAD of the code found or TRIM_ERR with none |
 | gurtick | cells/gurtick.spice | the macro; pins VDDA VDDD VSS IREF EN HIT CLK START DONE COUNT[9:0] OVF ERR TRIM CODE_IN[4:0] CODE_WR CODE[4:0] TRIM_OK TRIM_ERR EDGE |
 
 Macro runs simulate every analog block on transistors (schematics with the kit's cparasitic wire
@@ -46,39 +46,65 @@ signoff/pending.
 
 | figure | value | limit | run | from |
 |---|---|---|---|---|
-| trim code and LSB a at typical | code 5, a = 26.667 ps (N = 142 at 4 ns, N' = 67 at 2 ns) | 20 to 30 ps | `make trim CORNER=typical` (2026-12-22); slow and fast not run | schematic |
-| conversion error at typical, two-point correction from 4 and 2 ns | +4.75 / +2.5 / 0 / -1.5 / 0 / 0 LSB at 0.3 / 1 / 2 / 3 / 4 / 4.8 ns (counts 8, 32, 67, 103, 142, 172); unmet below 2 ns, the shrink is about 7 % larger at narrow widths (doc/design-notes.md item 42) | 1.5 LSB | `make typical` (2026-12-22) | schematic and kit-cell transistors |
-| energy of a 4.8 ns conversion at typical | 142.27 pJ: VDDA 104.85, counter front 12.37, ctrl 10.35, reference 14.70; logic share 16 % | 400 pJ | `make typical` (2026-12-22) | schematic and kit-cell transistors |
-| conversion time of a 4.8 ns interval, loop delay | 1.222 us, 6.976 ns at code 5 | 3 us at slow (stretch), >= 5.5 ns | `make typical` (2026-12-22) | schematic |
-| enable to a valid conversion, idle passes, code kept | 151.1 ns, 0 passes, 0 codes changed at typical; slow and fast have no trim code yet | 200 ns, 0, 0 | `signoff sim signoff/gurtick.toml wake --corner typical` (2026-12-22) | schematic and kit-cell transistors |
-| ring shrink per pass against width | code 5: 24.3, 28.3, 26.3, 29.0, 29.2, 24.6, 24.3 ps a pass at 1.2, 1.7, 2.3, 3, 3.8, 4.6, 5.64 ns (spread 18.6 %); codes 0, 16, 31 spread 16.3, 30.3, 90.2 % over 1.2 to 5.64 ns; pulses of 0.8 ns die at codes 0 and 5, 0.5 ns at every code | +-2 % of a (project row, next issue) | `make shrink-curve CORNER=typical` (2026-12-22) | schematic |
-| pass buffer and watchdog | narrowest PASS 0.65 / 0.91 / 0.57 ns; last pass to DONE_RAW 10.8 / 13.0 / 8.8 ns (typical / slow / fast) | project rows | `signoff sim signoff/gurtick.toml passbuf --corner typical,slow,fast` (2026-12-22) | schematic |
+| trim code and LSB a at typical | code 20, a = 25.32 ps (N = 132 at 4 ns, N' = 53 at 2 ns); trials 16, 24, 21 and 22 gave 35.71, 13.61, 22.99 and 19.80 ps | 20 to 30 ps | `make trim CORNER=typical` (2026-12-23, 2 hours wall on 8 cores); slow and fast not run | schematic |
+| conversion error at typical, two-point correction from 4 and 2 ns | +15.15 / +2.5 / 0 / -0.5 / 0 / +0.45 LSB at 0.3 / 1 / 2 / 3 / 4 / 4.9 ns (counts 1, 16, 53, 92, 132, 168); unmet below 2 ns: the 0.3 ns interval's 0.94 ns pulse dies in its first pass, and the stage's W_lin is near 1.6 ns (doc/design-notes.md item 49) | 1.5 LSB | the typical bench's conversions at code 20, run one by one on its decks (development runs, 2026-12-23) | schematic and kit-cell transistors |
+| energy of a 4.9 ns conversion at typical | measured by the typical bench in `signoff run signoff/gurtick.toml`; not yet written here | 400 pJ | | |
+| conversion time of a 4.9 ns interval, loop delay | 1.260 us, 7.36 ns at code 20 | 3 us at slow (stretch), >= 5.5 ns | as above | schematic |
+| enable to a valid conversion, idle passes, code kept | measured by the wake bench in `signoff run signoff/gurtick.toml`; not yet written here; slow and fast have no trim code | 200 ns, 0, 0 | | |
+| CPU time of a macro run | 1.19 s a ns (4.9 ns conversion), 0.85 to 1.13 s a ns for the shorter ones | 0.5 s a ns | `rusage all` in each run (development runs, 2026-12-23; doc/design-notes.md item 48) | 655 PSP devices and the co-simulated logic |
+| shrink per pass against width, code 20 | 29.18 / 26.32 / 27.94 / 26.81 / 28.54 / 27.08 / 30.09 / 26.70 ps at 1.8 / 2.4 / 3 / 3.6 / 4.2 / 4.8 / 5.3 / 5.74 ns (passes 2 to 12); the 0.95 ns pulse (0.3 ns + T0) dies in its first pass and 1.3 ns after six (doc/design-notes.md item 49) | +-2 % of a from 0.3 ns + T0 (row shrink_linear) | `SHRINK_CODES=19,20 signoff sim signoff/gurtick.toml shrink_curve --corner typical` (2026-12-23) | schematic |
+| loop's own shrink, sigma of 20 fixed-seed samples | 21.5 ps | 12 ps (row ring_loop_sigma) | `signoff sim signoff/gurtick.toml ring_loop --corner typical` (2026-12-23) | schematic |
+| ring crossing at fast, 105 C, 1.08 V | 186 mV | 50 mV (row ring_crossing_hot) | benches/ring_loop.sp in `signoff run signoff/gurtick.toml` (2026-12-23) | schematic |
+| ring and shrink element energy, 5 ns conversion | 276 pJ (1.38 pJ a pass, 200 passes) | 280 pJ (the plan's ring budget) | benches/ring_loop.sp at typical (build/dev ring3, 2026-12-23; doc/design-notes.md item 47) | schematic |
+| bias lines at the first hit after a wake | VBN 0.58 / 1.13 / 0.95 mV, VBP 2.63 / 1.09 / 1.17 mV, VBSN and VBSP met (typical / slow / fast) | 1 mV (rows bias_*_settling) | `signoff sim signoff/gurtick.toml bias_settling --corner C` (2026-12-23) | schematic |
+| bias amplifiers' phase margin on the ring's line load | 82 to 98 degrees over typical, slow and fast, boosted and idle | project rows | `signoff sim signoff/gurtick.toml bias_stability --corner typical,slow,fast` (2026-12-23) | schematic |
+| trim element span and steps | +68.8 to -15.6 ps over codes 0 to 31 (84.3 ps), largest step 4.2 / 5.7 / 3.9 ps (typical / slow / fast) | span 85 ps, steps near 2.75 ps (row shrink_step) | `signoff sim signoff/shrink.toml shrink_steps --corner typical,slow,fast` (2026-12-23) | schematic |
+| dac trim legs, smallest step over 20 samples | 15.5 nA, monotonic | monotonic (row dac_monotonic) | `signoff sim signoff/dac.toml dac_steps --samples 20` (2026-12-23) | schematic |
+| pass buffer watchdog, last pass to DONE_RAW | 11.04 / 13.49 / 9.03 ns (typical / slow / fast) | project rows | `signoff sim signoff/gurtick.toml passbuf --corner typical,slow,fast` (2026-12-23) | schematic |
 | former T0 (INJ width minus interval) | 0.638 to 0.640 ns typical, 0.61 to 0.74 ns over the corners | project row 0.5 to 0.8 ns | `signoff sim signoff/gurtick.toml former --corner typical,slow,fast` (2026-12-21) | schematic |
 | former dead zone | 0.20 to 0.25 ns at every corner, no runt in the sweep | project rows 0.12 to 0.28 ns, 0 runts | `signoff sim signoff/gurtick.toml deadzone --corner typical,slow,fast` (2026-12-21) | schematic |
-| runt into the counter (R3) | count moves by 0 or 1 in every case at slow and fast | 0 bad copies | CI run on a clean clone, commit a408502 (2026-12-22) | schematic and kit-cell transistors |
-| power-down current | fast 105 C: 0.47 / 0.51 uA with VDDA at 1.08 / 1.32 V; typical: 0.005 uA at 1.08 V and 70.1 uA at 1.32 V (unmet, latched code sneak path); slow does not simulate at either supply (operating point) | 2 uA | CI run on a clean clone, commit a408502 (2026-12-22) | schematic and kit-cell transistors |
-| logic bench and reset test | 0 failures, 0 unknown outputs, 7 gated clock edges a conversion | 0, 0, at most 8 | `python3 benches/logic/run.py` (2026-12-22) | RTL and synthesised netlist in Icarus |
-| logic flow | 0 route violations; setup slack 0.263 / 1.489 ns, hold slack 0.285 / 0.091 ns (slow / fast, 5 % derate, 3.5 ns CLK) | 0, >= 0 | `python3 benches/flow/run.py` (2026-12-22) | routed layout of the logic |
-| ctrl energy in a 21-pass conversion | 10.35 pJ | (20 pJ budget of the ctrl) | `benches/ctrl_energy.sp` through `macro.ctrl_energy_per_conversion`, typical (2026-12-22) | kit-cell transistors |
-| rms noise at 5 ns | 14.4 LSB (estimate from .noise, this ring stage: 9.6 white, 10.8 starvers' 1/f) | 2 LSB (model row) | `make noise` (typical, 2026-12-22) | schematic, .noise estimate |
-| a over supply at code 16 | 16.0 / 17.6 / 19.0 ps at 1.08 / 1.2 / 1.32 V | 20 to 30 ps at the trimmed code | development decks (build/dev, typical, 2026-12-22; doc/design-notes.md, a over supply) | schematic |
+| power-down current | typical 0.0053 / 0.0066 uA and fast, 105 C 0.454 / 0.492 uA with VDDA at 1.08 / 1.32 V; slow does not simulate at either supply (operating point) | 2 uA | `signoff sim signoff/gurtick.toml pd --corner typical,slow,fast` (2026-12-23) | schematic and kit-cell transistors |
+| logic bench and reset test, with the trim sequencer | 0 failures, 0 unknown outputs, 7 gated clock edges a conversion | 0, 0, at most 8 | `python3 benches/logic/run.py` (2026-12-23) | RTL and synthesised netlist in Icarus |
+| logic flow | 0 route violations; setup slack 0.2548 / 1.4828 ns, hold slack 0.2428 / 0.0616 ns (slow / fast, 5 % derate, 3.5 ns CLK) | 0, >= 0 | `python3 benches/flow/run.py` (2026-12-23) | routed layout of the logic |
+| ctrl energy in a 21-pass conversion | 12.37 pJ | (20 pJ budget of the ctrl) | `benches/ctrl_energy.sp` through `macro.ctrl_energy_per_conversion`, typical (2026-12-23) | kit-cell transistors |
+| rms noise at 5 ns, record of 1000 conversions | 4.95 LSB (estimate from .noise: thermal 3.68, trip inverter 1/f 2.62, starvers' 1/f 1.57, output inverter 1/f 1.26 LSB) | 2 LSB (model row) | `make noise` (typical, 2026-12-23) | schematic, .noise estimate |
+| largest time step | 5 ps and 10 ps agree within 0.14 ps a pass; 20 ps moves it by 2.3 to 2.6 ps | 1 ps a pass | ring_loop deck with its `.tran` changed (build/dev, 2026-12-23; doc/design-notes.md item 48) | schematic |
 
-CI (`.ci/run` on a clean clone, 8 cores, 2026-12-22): commit b1f60a9 took 38 minutes (213 minutes
-of CPU) and ended SIGNOFF OPEN for every configuration; the typical bench's 4.8 ns conversion sets
-the length.
+CI time on a clean clone has not been measured on this circuit yet.
 
 ## Commands
 
 - `make typical`: builds the logic and runs the whole macro at the typical corner (six intervals from
-  0.3 to 4.8 ns after two-point correction), the main job. It reads the typical trim code from
+  0.3 to 4.9 ns after two-point correction), the main job. It reads the typical trim code from
   trim/codes.csv (`make trim CORNER=typical`) and stops with a message when the record is missing
   or was made on other netlists.
 - `make test`: the test command: pytest, then `signoff run` on every configuration in signoff/.
 
 Other targets: `make trim CORNER=typical|slow|fast` (the trim search on transistors, recorded in
 trim/codes.csv), `make shrink-curve CORNER=...` (ring, shrink element, dac and pass buffer fed single
-pulses of 0.5 to 5.64 ns: the shrink per pass against width at codes 0, 5, 16 and 31), `make tables` (gm/ID and delay tables in tables/), `make noise` (the ring's jitter
-estimate and the noise-energy trade), `make logic` (synthesis into build/logic/).
+pulses of 0.6 to 5.74 ns: the shrink per pass against width at the trimmed code, or at the codes in
+SHRINK_CODES), `make tables` (gm/ID and delay tables in tables/), `make noise` (the ring's noise
+estimate over a record of 1000 conversions), `make logic` (synthesis into build/logic/).
+
+## Trim handshake
+
+The trim sequencer in the logic runs the production trim through the macro's pins; DONE, COUNT,
+OVF and ERR act as in a normal conversion. `make trim` does not drive the sequencer yet: it runs
+the same search from Python on transistors (signoff/pending, trim-through-sequencer).
+
+1. With EN high and the wake over, raise TRIM and keep it high until TRIM_OK or TRIM_ERR rises.
+2. Wait for DONE high with TRIM_OK and TRIM_ERR low: the trim has started.
+3. Wait for DONE low (armed for the next pulse), or for TRIM_OK or TRIM_ERR high (the trim is over).
+4. When it is over, drop TRIM. Otherwise send the next pulse, 4 ns (Tref) for the odd pulses of the
+   trim and 2 ns (Tref/2) for the even ones, wait for DONE high and go to step 3.
+
+A trim is six pairs of pulses: five steps of a binary search toward D = N - N' = 80 (a = 25 ps), then
+a check of the code found, which must give D in 72 to 90. TRIM_OK and LOAD rise together one clock
+after the last DONE, and the code found is latched. ERR in any conversion, OVF in the check,
+N' >= N, or D outside the window ends the trim with TRIM_ERR and leaves the latched code as it was;
+OVF in a search step drops that step's bit and the search goes on. START and CODE_WR are not taken
+while TRIM is high. TRIM dropped mid-trim gives TRIM_ERR once the conversion in hand is over, and the
+latched code stays.
 
 ## Tools the project needs
 

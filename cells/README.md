@@ -12,3 +12,7 @@ One SPICE subcircuit a file, sg13_lv devices at 1.2 V. Ports (order as in each .
 | pdsw    | EN VDDA VDDD VDDA_SW VDDD_SW PD RST_N VSS |
 | gurtick_logic (synthesised from rtl/) | see build/logic/gurtick_logic.spice |
 | gurtick | the macro: VDDA VDDD VSS IREF EN HIT CLK START DONE COUNT[9:0] OVF ERR TRIM CODE_IN[4:0] CODE_WR CODE[4:0] TRIM_OK TRIM_ERR EDGE |
+
+The dac's CLR port has no load: its wake helpers end on their own timer from PD, since a boost at
+every re-arm moved the lines shortly before the next hit. The port is kept so that the macro's
+wiring and the layout's pin list do not change if a re-arm boost comes back.

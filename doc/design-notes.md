@@ -7,44 +7,39 @@ commands of the sign-off benches are in README.md.
 
 ## Figures to start the next round from
 
-### Noise against energy (typical, estimate from .noise)
+### Noise of the ring stage (typical, estimate from .noise)
 
-`python3 tools/ring_noise.py --corner typical --keep build/noise/typical` (`make noise` without the
-kept folder; 2026-12-22, 86 s wall), one ring_stage of cells/ring.spice as it now stands (bypass,
-kick dummies, both clamps held off, local RC on VBN and VBP), biased by the dac of cells/dac.spice
-on an ideal IREF, driven and loaded by stages of its own kind. ngspice has no periodic noise
-analysis: these are estimates from .noise at the ramp's mid-point and from a transient for the
-slopes and windows. The first cut's figures (2026-12-21) are superseded by these.
+`python3 tools/ring_noise.py --corner typical --keep build/dev/noise/run` (the command of `make
+noise`, 2026-12-23, 51 s wall), on the stage of cells/ring.spice as of item 47 round 3, biased by
+the dac of cells/dac.spice on an ideal 10 uA IREF, twelve stages on each line. ngspice has no
+periodic noise analysis: these are estimates from .noise at held operating points and from a
+transient for the slopes and windows. The noise row is the spread of a record of 1000 back-to-back
+conversions of one 5 ns interval: one conversion lasts 1.583 us (225.6 passes of 6.81 ns, the
+watchdog's 1.5 loop delays and the ctrl's re-arm of 8 clocks), so the record is 1.583 ms and the 1/f
+integrals start at 632 Hz.
 
-The table gives the rms width error at a 5 ns interval (225.6 passes at a = 25 ps) for four stage
-currents, set by IREF; above 1x, C is added on node s so that the 12 stages' loop stays at 6.7 ns.
-"White" is a stage's own current noise less its 1/f line, the local RC's resistor noise included.
+The terms add in quadrature; the table gives each at 5 ns, with a = 25 ps.
 
-| stage current and node capacitance | white | starvers' 1/f (from 1 Hz) | bias lines | all | ring energy per 5 ns conversion | FOM |
-|---|---|---|---|---|---|---|
-| 0.5x (no added C; loop 10.9 ns) | 19.0 LSB | 22.2 LSB | 0.15 LSB | 29.2 LSB | 100.6 pJ | -150.4 dBc/Hz |
-| 1x (as drawn: I_N 6.9 uA, C_s 3.8 fF) | 9.6 LSB | 10.8 LSB | 0.11 LSB | 14.4 LSB | 88.9 pJ | -152.8 dBc/Hz |
-| 2x (+3.47 fF on s) | 6.3 LSB | 8.9 LSB | 0.08 LSB | 10.9 LSB | 100.3 pJ | -156.0 dBc/Hz |
-| 4x (+9.72 fF on s) | 4.1 LSB | 7.4 LSB | 0.06 LSB | 8.4 LSB | 123.3 pJ | -158.9 dBc/Hz |
+| term | ps | LSB |
+|---|---|---|
+| starvers' thermal (channel and switch 79.1 ps, local 50 kohm resistors 37.3 ps) | 87.5 | 3.50 |
+| trip inverter's thermal | 27.6 | 1.10 |
+| output inverter's thermal | 8.6 | 0.35 |
+| starvers' 1/f | 39.3 | 1.57 |
+| trip inverter's 1/f | 65.4 | 2.62 |
+| output inverter's 1/f | 31.6 | 1.26 |
+| bias lines | 1.2 | 0.05 |
+| total | 123.7 | 4.95 |
 
-At 1x the jitter per edge is 3.2 ps rms (white) and a stage draws 27.4 fC a pass, of which node s
-takes about C_s VDD = 4.5 fC. The row asks for 2 LSB at 5 ns: the stage is about 7x off, as the
-first cut was. Findings for the next round:
-
-1. The starvers' own 1/f noise is still the largest part and falls slowest with current: a slow
-   error of one starver moves the same edge on every pass. 4x still leaves 7.4 LSB of it against
-   4.1 LSB white; only much more starver gate area cures it, or a short time since the two-point
-   calibration.
-2. The local RC's 50 kohm adds its thermal noise at the starver's gate: below the RC's corner (about
-   60 MHz) it is several times the starver's own white noise, and at 1x about a fifth of an N ramp's
-   white variance and a seventh of a P ramp's (read from the kept 1x spectra, nz_hfl.txt and
-   nz_hrl.txt).
-3. The bias lines' noise reaches every stage at once through its RC and cancels between the pulse's
-   two edges to about 0.1 LSB. A 1 % imbalance of the edges' sensitivities, assumed and not
-   simulated, would leave 0.27 LSB of their slow part.
-
-Not run: the slow and fast corners. The merge, the shrink element and the dac's own energy are not
-in these figures.
+The row asks for 2 LSB (noise_5ns, a model row). The P edge dominates the thermal part: half the
+N current (18.6 against 37.8 uA) over a longer window (514 against 430 ps). The local resistors are
+a noise source as well as a kick filter: below about 20 MHz their noise through the starver's gate
+is about nine times the channel's. The trip inverter's 1/f follows the plan's rule (44 uV rms over
+the record's band, 2.05 ps per mV a pass, 226 passes); the output inverter's 1/f and the resistors'
+noise were not in the plan. Ending the starvers' window halfway through the trip inverter's delay
+gives 4.59 LSB, taking the held current flat above 1 GHz gives 4.65 LSB, and integrating the 1/f from
+1 Hz gives 6.02 LSB. The stage of round 1 of item 47 gave 4.94 LSB; the stage before this issue
+gave 14.4 LSB from 1 Hz. Not run: slow and fast, and a transient with injected noise.
 
 ### Drift of a with VDD (typical)
 
@@ -546,9 +541,53 @@ See the section "a over supply" below: measured with the lsb bench at typical.
     quiet time, 10 ns, was near the local RC's 8 ns, and is now 30 ns), and the narrow end loses
     over 2 % more below about 1.5 ns at that code. The ring has 201 PSP devices.
 
-## a over supply
+48. **Simulation cost and the largest step (review findings R27, R31).** Each macro run ends with
+    `rusage all`, and benches/macro.py turns its transient analysis time into CPU seconds a ns of
+    simulated time (`cpu_s_per_ns_*` in the typical bench). The typical bench's conversions at code 20, run one by
+    one on its decks (development runs, build/dev/me/runs, 2026-12-23), cost 0.85 s a ns at 0.3 ns
+    (236 ns simulated, mostly the wake), 0.98 at 1 ns, 1.13 at 3 ns and 1.19 at 4.9 ns, against the
+    plan's 0.5. The 4.9 ns run: 1.458 us in 1737 s of transient analysis, of which 1581 s is device
+    evaluation (91 %); 153108 time points (105 a ns) and 3.19 Newton iterations a point, 3.56 ms an
+    iteration.
+    The largest step was checked on the ring and shrink element alone (the ring_loop deck of
+    benches/ring_loop.sp at typical and 1.08 V with its `.tran` changed, build/dev/me/tmax3,
+    2026-12-23): passes 2 to 7 of a 1.5 ns and a 4 ns pulse lose 43.48 / 21.76 ps a pass at 5 ps,
+    43.34 / 21.72 ps at 10 ps (the loop 7.912 and 7.916 ns), within 0.14 ps a pass. At 20 ps the
+    stage of item 47 round 2 (build/dev/me/tmax, 1.2 V) moved them by 2.6 and 2.3 ps a pass. The
+    macro's largest step therefore stays at 10 ps, and the remaining cost is in the devices: about
+    655 PSP devices of which the dac's 206 and the former's and pass buffer's idle ones still cost
+    an evaluation at every step. Merging the dac's binary groups into one device a group in the
+    schematic (the unit array kept for the layout) has not been done.
 
-Ring, shrink element, dac and pass buffer of this round at typical, code 16 on the trial inputs,
+49. **The narrowest width that shrinks linearly (W_lin) is far above 0.3 ns + T0.** The
+    shrink-curve bench at codes 19 and 20 (`SHRINK_CODES=19,20 signoff sim signoff/gurtick.toml
+    shrink_curve --corner typical`, 2026-12-23): the 0.95 ns pulse, the 0.3 ns interval's, dies in
+    its first pass; a 1.3 ns pulse loses 58, 63, 76, 112 and 492 ps at code 20 and dies after six
+    passes; from 1.8 ns the loss falls to 26.6 ps by the sixth pass and rises again to 31.3 ps as
+    the pulse nears 1.5 ns. At code 20 the wider slots, from 2.4 to 5.74 ns, lose 44.7 to 61.2 ps in
+    the first pass and settle over about six passes (about 45 ns) to 22 to 27 ps; the excess of the
+    first six passes grows with the width by about 11.5 ps a ns, which the two-point correction
+    takes as gain. Consecutive slots alternate: the 1.8, 3, 4.2 and 5.3 ns slots settle 2 to 3 ps
+    higher than the 2.4, 3.6, 4.8 and 5.74 ns slots, with the 30 ns quiet time between slots, so
+    the memory is longer than the local RC's 8 ns; not traced yet. The bench's row reads 100 %
+    (deviation_pct counts a pulse that dies as 100 %), and its W_lin reads 5.74 ns, since the 5.3 ns
+    slot already loses 11 % more than a.
+    In the ring-alone deck of benches/ring_loop.sp at 1.2 V (build/dev/me/wlin, 2026-12-23), a
+    1.68 ns pulse loses 33, 28, 25, 24, 25, 25, 28 and 28 ps a pass down to 1.46 ns, and a 4.18 ns
+    pulse 48, 34, 24, 20, 17, 17, 18 and 17 ps down to 3.98 ns. At stage 6 the nodes s, sn and sp
+    are within 2 mV of each other at the start of each edge for both widths, so the extra loss of
+    the narrow pulse is not a node left unsettled by the previous edge; its cause is not found. The
+    local gates drift over the first passes of every injection (VBN's local gate 691 to 682 mV at
+    the N edges and VBP's 353 to 365 mV at the P edges over nine passes), the 50 kohm local RC
+    reaching its periodic state; this coincides with the excess loss of the first passes (item 47),
+    which item 47 had put on the dac's lines without a check. The plan's rules need
+    0.3 ns + T0 >= W_lin + 2a and a loop of at least 5 ns + T0 + W_lin: with W_lin near 1.6 ns, a
+    T0 of about 1.35 ns and a loop of about 8 ns, against 0.64 and 7.3 ns now. Either the stage's
+    W_lin comes down or the former's stretch and the loop go up; both are open.
+
+## a over supply (the stage before item 47)
+
+Ring, shrink element, dac and pass buffer of the stage before item 47 at typical, code 16 on the trial inputs,
 a 3 ns pulse injected through 50 ohm, the whole deck at the supply named (build/dev vdd decks,
 2026-12-22, 5 ps largest step). The shrink per pass settles over the first ten passes after the
 injection (20, 12, 12, 13, 14, 15 ... ps at 1.2 V) as the bias lines recover from the hit; it is the
@@ -561,4 +600,5 @@ same for every interval, so the two-point correction takes it as offset. Settled
 | 1.32 V | 19.0 ps | +8 % |
 
 The drift spends the whole +-9 % budget, as the plan foresaw for currents that do not track VDDA.
-The noise against energy of this round's stage is the table at the top (`make noise`, 2026-12-22).
+The supply sweep has not been run on the stage of item 47; it is the lsb bench's (issue of the
+corners).
