@@ -43,7 +43,8 @@ gave 14.4 LSB from 1 Hz. Not run: slow and fast, and a transient with injected n
 
 ### Drift of a with VDD (typical)
 
-See the section "a over supply" below: measured with the lsb bench at typical.
+See the section "a over supply" below, measured in development decks on the stage before item 47;
+the supply sweep has not been run on the stage of item 47.
 
 ## Design failures, cause and fix
 
@@ -584,6 +585,26 @@ See the section "a over supply" below: measured with the lsb bench at typical.
     0.3 ns + T0 >= W_lin + 2a and a loop of at least 5 ns + T0 + W_lin: with W_lin near 1.6 ns, a
     T0 of about 1.35 ns and a loop of about 8 ns, against 0.64 and 7.3 ns now. Either the stage's
     W_lin comes down or the former's stretch and the loop go up; both are open.
+    A train of 1.2 to 4 ns pulses, ten passes each, through the ring and shrink element on ideal
+    bias at 1.2 V (build/dev/me/wlin2, 2026-12-23; one change a run) finds the idle P hold XHP:
+
+    | change | loss a pass, 1.4 / 1.7 / 2.2 / 4 ns (settled) | 1.2 ns pulse | energy a pass |
+    |---|---|---|---|
+    | none (XHP 1.5 um, XHN 0.2 um) | 33 to 51 / 22.2 / 17.5 / 16.8 ps | dies in 3 passes | 1.380 pJ |
+    | tail buffer 3x | 33 to 49 / 23.0 / 18.1 / 17.8 ps | dies in 3 passes | not read |
+    | XHN 0.6 um | 26 to 35 / 16.1 / 12.0 / 11.7 ps | dies in 3 passes | 1.390 pJ |
+    | XHP 3 um, XHN 0.4 um | 12.4 to 14.7 / 9.0 / 6.3 / 6.8 ps | dies in 5 passes | 1.414 pJ |
+    | XHP 4.5 um | -1.2 / 0.4 / -1.0 / -0.5 ps | lives, 5.4 to 9.1 ps | 1.439 pJ |
+    | XHP 4.5 um, XHN 0.6 um | -7.1 / -5.3 / -6.5 / -5.7 ps | lives, -5.5 ps | 1.448 pJ |
+    | no local resistors | pulses grow and die (shared line kicks) | | |
+
+    With XHP at 4.5 um the loss is flat within about 2 ps from 1.4 to 4 ns and W_lin falls to about
+    1.3 ns, for 4 % more energy a pass; the ring's own a moves by about -17 ps, which the trim
+    element's span takes (about six codes lower). The N hold moves the offset but not the width
+    dependence, so the "5 and 3 um holds" of item 47 cost more than W_lin needs. Not yet run on
+    that change: the mismatch sigma, the crossing at fast and hot (XHP's gate loads the previous
+    stage's trip output), the noise, the shrink curve with the dac and a trim. Even at 1.3 ns,
+    0.3 ns + T0 >= W_lin + 2a still asks T0 near 1.05 ns.
 
 ## a over supply (the stage before item 47)
 
@@ -600,5 +621,4 @@ same for every interval, so the two-point correction takes it as offset. Settled
 | 1.32 V | 19.0 ps | +8 % |
 
 The drift spends the whole +-9 % budget, as the plan foresaw for currents that do not track VDDA.
-The supply sweep has not been run on the stage of item 47; it is the lsb bench's (issue of the
-corners).
+The supply sweep has not been run on the stage of item 47.
