@@ -393,16 +393,29 @@ def integrate(w: waves.Waves, name: str, start: float, end: float) -> float:
     return sum((times[k + 1] - times[k]) * (values[k] + values[k + 1]) / 2 for k in range(len(times) - 1))
 
 
-BIAS_LINES = ["v(xdut.vbn)", "v(xdut.vbp)", "v(xdut.vbsn)", "v(xdut.vbsp)"]
+BIAS_LINES = ["v(xdut.vbn)", "v(xdut.vbp)", "v(xdut.vbsn)", "v(xdut.vbsp)", "v(xdut.vdda_sw)"]
+# the P lines bias gates whose sources sit on VDDA_SW, which moves with the wake's load current
+FROM_RAIL = {"vbp", "vbsp"}
 
 
 def bias_errors(early: dict[str, float], late: dict[str, float]) -> dict[str, float]:
     """Each bias line's error at the first hit in mV: its value just before the hit 195 ns after
-    EN against its value just before the hit 100 clocks later, when it has settled."""
+    EN against its value just before the hit 100 clocks later, when it has settled. VBN and VBSN
+    are taken from VSS, VBP and VBSP from VDDA_SW (their gate-source voltages)."""
     missing = [line for line in BIAS_LINES if line not in early or line not in late]
     if missing:
         raise BenchError(f"wake: no value of {', '.join(missing)} before a hit")
-    return {line[7:-1]: abs(early[line] - late[line]) * 1e3 for line in BIAS_LINES}
+    rail = "v(xdut.vdda_sw)"
+    errors = {}
+    for line in BIAS_LINES:
+        if line == rail:
+            continue
+        name = line[7:-1]
+        if name in FROM_RAIL:
+            errors[name] = abs((early[rail] - early[line]) - (late[rail] - late[line])) * 1e3
+        else:
+            errors[name] = abs(early[line] - late[line]) * 1e3
+    return errors
 
 
 def bench_wake(corner: Corner) -> None:

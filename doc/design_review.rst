@@ -307,7 +307,7 @@ cost, and a reading of the ring row against the kit added R34 to R37.
      - driven lines: replica diodes, one-stage amplifiers and wake helpers (design notes item 46)
      - rows bias_vbn_settling, bias_vbp_settling (open: 0.58 / 1.13 / 0.95 mV and 2.63 / 1.09 /
        1.17 mV at typical / slow / fast, three attempts), bias_vbsn_settling and
-       bias_vbsp_settling (met), phase-margin rows (met, 82 to 98 degrees)
+       bias_vbsp_settling (met), phase-margin rows (met, 81.6 degrees at the least)
    * - R36
      - the untrimmed loop asymmetry drifts beyond the +-9 % room
      - R

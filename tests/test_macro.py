@@ -178,18 +178,23 @@ def test_analysis_cost_garbled_fails():
 
 
 def test_bias_errors_known_answer_both_signs():
-    early = {"v(xdut.vbn)": 0.6712, "v(xdut.vbp)": 0.3630, "v(xdut.vbsn)": 0.5, "v(xdut.vbsp)": 0.7}
-    late = {"v(xdut.vbn)": 0.6700, "v(xdut.vbp)": 0.3655, "v(xdut.vbsn)": 0.5, "v(xdut.vbsp)": 0.7}
+    early = {"v(xdut.vbn)": 0.6712, "v(xdut.vbp)": 0.3630, "v(xdut.vbsn)": 0.5, "v(xdut.vbsp)": 0.7,
+             "v(xdut.vdda_sw)": 1.190}
+    late = {"v(xdut.vbn)": 0.6700, "v(xdut.vbp)": 0.3755, "v(xdut.vbsn)": 0.5, "v(xdut.vbsp)": 0.7,
+            "v(xdut.vdda_sw)": 1.200}
     errors = macro.bias_errors(early, late)
-    # 1.2 mV high on VBN, 2.5 mV low on VBP: both read as their size, in mV
+    # VBN 1.2 mV high from VSS; VBP's gate-source voltage 0.827 V early against 0.8245 V late, 2.5 mV
     assert errors["vbn"] == pytest.approx(1.2, abs=1e-6)
     assert errors["vbp"] == pytest.approx(2.5, abs=1e-6)
     assert errors["vbsn"] == pytest.approx(0.0, abs=1e-9)
+    # VBSP stood still while its rail rose 10 mV: 10 mV of gate-source voltage
+    assert errors["vbsp"] == pytest.approx(10.0, abs=1e-6)
+    assert "vdda_sw" not in errors
     assert macro.bias_errors(late, early) == pytest.approx(errors)
 
 
 def test_bias_errors_missing_line_fails():
-    early = {"v(xdut.vbn)": 0.67, "v(xdut.vbp)": 0.36, "v(xdut.vbsn)": 0.5}
-    late = {"v(xdut.vbn)": 0.67, "v(xdut.vbp)": 0.36, "v(xdut.vbsn)": 0.5, "v(xdut.vbsp)": 0.7}
+    early = {"v(xdut.vbn)": 0.67, "v(xdut.vbp)": 0.36, "v(xdut.vbsn)": 0.5, "v(xdut.vbsp)": 0.7}
+    late = dict(early, **{"v(xdut.vdda_sw)": 1.2})
     with pytest.raises(macro.BenchError):
         macro.bias_errors(early, late)

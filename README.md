@@ -8,8 +8,10 @@ the pulse vanishes. T = n a + Toffset, with a and Toffset from a two-point corre
 2 ns pulses (`gurtick/convert.py`). Devices are sg13_lv at 1.2 V (1.08 to 1.32 V, -40 to 105 C).
 The system clock CLK has a period of 3.5 to 4.7 ns.
 
-This is a first cut: every block exists on transistors and the macro converts at typical, but most
-rows of the specification are not met yet. signoff/pending lists each one with its figure and reason.
+This is the second circuit: every block exists on transistors, the ring at its planned stage size,
+and the macro converts at typical within 0.5 LSB from 2 to 4.9 ns but not below (the ring's narrowest
+linear width is above the 0.3 ns interval's pulse). Many rows of the specification are not met yet;
+signoff/pending lists each one with its figure and reason.
 
 ## Block diagram
 
@@ -47,30 +49,33 @@ signoff/pending.
 | figure | value | limit | run | from |
 |---|---|---|---|---|
 | trim code and LSB a at typical | code 20, a = 25.32 ps (N = 132 at 4 ns, N' = 53 at 2 ns); trials 16, 24, 21 and 22 gave 35.71, 13.61, 22.99 and 19.80 ps | 20 to 30 ps | `make trim CORNER=typical` (2026-12-23, 2 hours wall on 8 cores); slow and fast not run | schematic |
-| conversion error at typical, two-point correction from 4 and 2 ns | +15.15 / +2.5 / 0 / -0.5 / 0 / +0.45 LSB at 0.3 / 1 / 2 / 3 / 4 / 4.9 ns (counts 1, 16, 53, 92, 132, 168); unmet below 2 ns: the 0.3 ns interval's 0.94 ns pulse dies in its first pass, and the stage's W_lin is near 1.6 ns (doc/design-notes.md item 49) | 1.5 LSB | the typical bench's conversions at code 20, run one by one on its decks (development runs, 2026-12-23) | schematic and kit-cell transistors |
-| energy of a 4.9 ns conversion at typical | measured by the typical bench in `signoff run signoff/gurtick.toml`; not yet written here | 400 pJ | | |
+| conversion error at typical, two-point correction from 4 and 2 ns | +15.15 / +2.5 / 0 / -0.5 / 0 / +0.45 LSB at 0.3 / 1 / 2 / 3 / 4 / 4.9 ns (counts 1, 16, 53, 92, 132, 168); unmet below 2 ns: the 0.3 ns interval's 0.94 ns pulse dies in its first pass, and the stage's W_lin is near 1.6 ns (doc/design-notes.md item 49) | 1.5 LSB | `signoff run signoff/gurtick.toml`, typical bench, CI run on a clean clone, commit c22bd82 (2026-12-23) | schematic and kit-cell transistors |
+| energy of a 4.9 ns conversion at typical | 321.88 pJ: VDDA 282.22, counter front 12.53, ctrl 12.15, reference 14.98; logic share 7.7 % | 400 pJ | typical bench, CI run on a clean clone, commit c22bd82 (2026-12-23) | schematic and kit-cell transistors |
 | conversion time of a 4.9 ns interval, loop delay | 1.260 us, 7.36 ns at code 20 | 3 us at slow (stretch), >= 5.5 ns | as above | schematic |
-| enable to a valid conversion, idle passes, code kept | measured by the wake bench in `signoff run signoff/gurtick.toml`; not yet written here; slow and fast have no trim code | 200 ns, 0, 0 | | |
-| CPU time of a macro run | 1.19 s a ns (4.9 ns conversion), 0.85 to 1.13 s a ns for the shorter ones | 0.5 s a ns | `rusage all` in each run (development runs, 2026-12-23; doc/design-notes.md item 48) | 655 PSP devices and the co-simulated logic |
-| shrink per pass against width, code 20 | 29.18 / 26.32 / 27.94 / 26.81 / 28.54 / 27.08 / 30.09 / 26.70 ps at 1.8 / 2.4 / 3 / 3.6 / 4.2 / 4.8 / 5.3 / 5.74 ns (passes 2 to 12); the 0.95 ns pulse (0.3 ns + T0) dies in its first pass and 1.3 ns after six (doc/design-notes.md item 49) | +-2 % of a from 0.3 ns + T0 (row shrink_linear) | `SHRINK_CODES=19,20 signoff sim signoff/gurtick.toml shrink_curve --corner typical` (2026-12-23) | schematic |
-| loop's own shrink, sigma of 20 fixed-seed samples | 21.5 ps | 12 ps (row ring_loop_sigma) | `signoff sim signoff/gurtick.toml ring_loop --corner typical` (2026-12-23) | schematic |
-| ring crossing at fast, 105 C, 1.08 V | 186 mV | 50 mV (row ring_crossing_hot) | benches/ring_loop.sp in `signoff run signoff/gurtick.toml` (2026-12-23) | schematic |
+| enable to a valid conversion, idle passes, code kept | 151.1 ns (first code 54 against 53 settled), 0 passes, 0 codes changed at typical; slow and fast have no trim code | 200 ns, 0, 0 | wake bench, CI run on a clean clone, commit c22bd82 (2026-12-23) | schematic and kit-cell transistors |
+| bias lines at the first hit, in the macro's wake | VBN 0.34, VBP 0.63, VBSN 0.09, VBSP 0.34 mV at typical (VBP and VBSP from VDDA_SW), against each line 100 clocks later | 1 mV | `signoff sim signoff/gurtick.toml wake --corner typical` (2026-12-23) | schematic and kit-cell transistors |
+| CPU time of a macro run | 1.19 s a ns (4.9 ns conversion), 0.85 to 1.13 s a ns for the shorter ones, each run alone on a quiet machine; 1.66 to 2.38 s a ns in CI, where the benches share the 8 cores | 0.5 s a ns | `rusage all` in each run (development runs, 2026-12-23, doc/design-notes.md item 48; typical bench, CI run on a clean clone, commit c22bd82 (2026-12-23)) | 655 PSP devices and the co-simulated logic |
+| shrink per pass against width, code 20 | 29.18 / 26.32 / 27.94 / 26.81 / 28.54 / 27.08 / 30.09 / 26.70 ps at 1.8 / 2.4 / 3 / 3.6 / 4.2 / 4.8 / 5.3 / 5.74 ns (passes 2 to 12), a = 27.0 ps over 2.6 to 4.7 ns; the 0.95 ns pulse (0.3 ns + T0) dies in its first pass and 1.3 ns after six (doc/design-notes.md item 49); row figure 100 % | +-2 % of a from 0.3 ns + T0 (row shrink_linear) | shrink_curve bench, CI run on a clean clone, commit c22bd82 (2026-12-23) | schematic |
+| loop's own shrink, sigma of 20 fixed-seed samples | 21.5 ps | 12 ps (row ring_loop_sigma) | ring_loop bench, CI run on a clean clone, commit c22bd82 (2026-12-23) | schematic |
+| ring crossing at fast, 105 C, 1.08 V | 186 mV | 50 mV (row ring_crossing_hot) | ring_loop bench, CI run on a clean clone, commit c22bd82 (2026-12-23) | schematic |
 | ring and shrink element energy, 5 ns conversion | 276 pJ (1.38 pJ a pass, 200 passes) | 280 pJ (the plan's ring budget) | benches/ring_loop.sp at typical (build/dev ring3, 2026-12-23; doc/design-notes.md item 47) | schematic |
-| bias lines at the first hit after a wake | VBN 0.58 / 1.13 / 0.95 mV, VBP 2.63 / 1.09 / 1.17 mV, VBSN and VBSP met (typical / slow / fast) | 1 mV (rows bias_*_settling) | `signoff sim signoff/gurtick.toml bias_settling --corner C` (2026-12-23) | schematic |
-| bias amplifiers' phase margin on the ring's line load | 82 to 98 degrees over typical, slow and fast, boosted and idle | project rows | `signoff sim signoff/gurtick.toml bias_stability --corner typical,slow,fast` (2026-12-23) | schematic |
+| bias lines at the first hit after a wake | VBN 0.58 / 1.13 / 0.95 mV, VBP 2.63 / 1.09 / 1.17 mV (typical / slow / fast); VBSN and VBSP at most 0.23 and 0.82 mV | 1 mV (rows bias_*_settling) | bias_settling bench, CI run on a clean clone, commit c22bd82 (2026-12-23) | schematic |
+| bias amplifiers' phase margin on the ring's line load | at least 81.6 (VBN) and 82.9 (VBP) degrees over typical, slow and fast, boosted and idle | project rows | bias_stability bench, CI run on a clean clone, commit c22bd82 (2026-12-23) | schematic |
 | trim element span and steps | +68.8 to -15.6 ps over codes 0 to 31 (84.3 ps), largest step 4.2 / 5.7 / 3.9 ps (typical / slow / fast) | span 85 ps, steps near 2.75 ps (row shrink_step) | `signoff sim signoff/shrink.toml shrink_steps --corner typical,slow,fast` (2026-12-23) | schematic |
 | dac trim legs, smallest step over 20 samples | 15.5 nA, monotonic | monotonic (row dac_monotonic) | `signoff sim signoff/dac.toml dac_steps --samples 20` (2026-12-23) | schematic |
-| pass buffer watchdog, last pass to DONE_RAW | 11.04 / 13.49 / 9.03 ns (typical / slow / fast) | project rows | `signoff sim signoff/gurtick.toml passbuf --corner typical,slow,fast` (2026-12-23) | schematic |
-| former T0 (INJ width minus interval) | 0.638 to 0.640 ns typical, 0.61 to 0.74 ns over the corners | project row 0.5 to 0.8 ns | `signoff sim signoff/gurtick.toml former --corner typical,slow,fast` (2026-12-21) | schematic |
-| former dead zone | 0.20 to 0.25 ns at every corner, no runt in the sweep | project rows 0.12 to 0.28 ns, 0 runts | `signoff sim signoff/gurtick.toml deadzone --corner typical,slow,fast` (2026-12-21) | schematic |
-| power-down current | typical 0.0053 / 0.0066 uA and fast, 105 C 0.454 / 0.492 uA with VDDA at 1.08 / 1.32 V; slow does not simulate at either supply (operating point) | 2 uA | `signoff sim signoff/gurtick.toml pd --corner typical,slow,fast` (2026-12-23) | schematic and kit-cell transistors |
-| logic bench and reset test, with the trim sequencer | 0 failures, 0 unknown outputs, 7 gated clock edges a conversion | 0, 0, at most 8 | `python3 benches/logic/run.py` (2026-12-23) | RTL and synthesised netlist in Icarus |
-| logic flow | 0 route violations; setup slack 0.2548 / 1.4828 ns, hold slack 0.2428 / 0.0616 ns (slow / fast, 5 % derate, 3.5 ns CLK) | 0, >= 0 | `python3 benches/flow/run.py` (2026-12-23) | routed layout of the logic |
-| ctrl energy in a 21-pass conversion | 12.37 pJ | (20 pJ budget of the ctrl) | `benches/ctrl_energy.sp` through `macro.ctrl_energy_per_conversion`, typical (2026-12-23) | kit-cell transistors |
+| pass buffer | narrowest PASS 0.57 ns; last pass to DONE_RAW 11.04 / 13.49 / 9.03 ns (typical / slow / fast) | project rows | passbuf bench, CI run on a clean clone, commit c22bd82 (2026-12-23) | schematic |
+| former T0 (INJ width minus interval) | 0.613 to 0.737 ns over the corners, 5.9 ps spread over the interval | project row 0.5 to 0.8 ns | former bench, CI run on a clean clone, commit c22bd82 (2026-12-23) | schematic |
+| former dead zone | 0.20 to 0.25 ns at every corner, no runt in the sweep | project rows 0.12 to 0.28 ns, 0 runts | deadzone bench, CI run on a clean clone, commit c22bd82 (2026-12-23) | schematic |
+| power-down current | typical 0.0053 / 0.0066 uA and fast, 105 C 0.454 / 0.492 uA with VDDA at 1.08 / 1.32 V; slow does not simulate at either supply (operating point) | 2 uA | pd bench, CI run on a clean clone, commit c22bd82 (2026-12-23) | schematic and kit-cell transistors |
+| logic bench and reset test, with the trim sequencer | 0 failures, 0 unknown outputs, 7 gated clock edges a conversion | 0, 0, at most 8 | `python3 benches/logic/run.py`, CI run on a clean clone, commit c22bd82 (2026-12-23) | RTL and synthesised netlist in Icarus |
+| logic flow | 0 route violations; setup slack 0.357 / 1.528 ns, hold slack 0.238 / 0.066 ns (slow / fast, 5 % derate, 3.5 ns CLK) | 0, >= 0 | `python3 benches/flow/run.py`, CI run on a clean clone, commit c22bd82 (2026-12-23) | routed layout of the logic |
+| ctrl energy in a 21-pass conversion | 12.15 pJ | (20 pJ budget of the ctrl) | `benches/ctrl_energy.sp` through the typical bench, CI run on a clean clone, commit c22bd82 (2026-12-23) | kit-cell transistors |
 | rms noise at 5 ns, record of 1000 conversions | 4.95 LSB (estimate from .noise: thermal 3.68, trip inverter 1/f 2.62, starvers' 1/f 1.57, output inverter 1/f 1.26 LSB) | 2 LSB (model row) | `make noise` (typical, 2026-12-23) | schematic, .noise estimate |
 | largest time step | 5 ps and 10 ps agree within 0.14 ps a pass; 20 ps moves it by 2.3 to 2.6 ps | 1 ps a pass | ring_loop deck with its `.tran` changed (build/dev, 2026-12-23; doc/design-notes.md item 48) | schematic |
 
-CI time on a clean clone has not been measured on this circuit yet.
+CI (`.ci/run` on a clean clone with CI set, empty HOME, 8 cores, 2026-12-23): commit c22bd82 took
+43 minutes and ended SIGNOFF OPEN for every configuration; the typical bench's 4.9 ns conversion
+sets the length. With CI set, the lsb and conv benches stop at their start (several core-hours).
 
 ## Commands
 

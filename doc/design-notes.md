@@ -442,7 +442,7 @@ the supply sweep has not been run on the stage of item 47.
     bias2 and bias3, typical unless named, 2026-12-23). The lines are driven by one-stage OTAs
     from replica diodes; the element's two edges are starved by VBSN and VBSP, whose currents the
     code steers between them from binary groups of 0.15 um fingers, so the two legs sum to a fixed
-    current. Bench figures are in section "Figures of this round" below. Failures met:
+    current. Bench figures are in README.md, section Results. Failures met:
     - The trailing edge of the element was set by charge sharing, not current: 2 um long starvers
       dumped their drain charge on x at the switch's turn-on (97 to 103 ps whatever the current).
       Fix: 1 um starvers, then 168 to 109 ps for 2 to 8 uA.
@@ -456,7 +456,8 @@ the supply sweep has not been run on the stage of item 47.
       replica sat 68 mV off the 16 um starver (NMOS 30 mV). Fix: replica W and L from DC sweeps
       against the starver at three corners.
     - The line load is resistive at high frequency (twelve 50 kohm local resistors): 34 degrees
-      on the boosted VBP loop. Fix: 0.5 and 1 pF on the lines, now 82 to 98 degrees.
+      on the boosted VBP loop. Fix: 0.5 and 1 pF on the lines, now 81.6 degrees at the
+      least (bias_stability bench in the CI run of commit c22bd82, 2026-12-23).
     - Settling at the first hit (195 ns after EN), three recorded attempts. Round 1, 5T OTAs whose
       tail current is boosted while CLR is high: VBP -5.2, VBN 1.0 mV on a lumped load; on the
       ring's real load (gates behind 50 kohm) -64 and -9.6 mV, because the boosted and idle
@@ -601,10 +602,18 @@ the supply sweep has not been run on the stage of item 47.
     With XHP at 4.5 um the loss is flat within about 2 ps from 1.4 to 4 ns and W_lin falls to about
     1.3 ns, for 4 % more energy a pass; the ring's own a moves by about -17 ps, which the trim
     element's span takes (about six codes lower). The N hold moves the offset but not the width
-    dependence, so the "5 and 3 um holds" of item 47 cost more than W_lin needs. Not yet run on
-    that change: the mismatch sigma, the crossing at fast and hot (XHP's gate loads the previous
-    stage's trip output), the noise, the shrink curve with the dac and a trim. Even at 1.3 ns,
-    0.3 ns + T0 >= W_lin + 2a still asks T0 near 1.05 ns.
+    dependence, so the "5 and 3 um holds" of item 47 cost more than W_lin needs. The ring_loop
+    bench on that change (a copy of the tree with XHP at 4.5 um, `signoff sim signoff/gurtick.toml
+    ring_loop --corner typical,fast`, 2026-12-23): sigma 20.0 ps at typical and 22.1 ps at fast
+    over 20 samples (21.5 ps before), the 1.5 and 4 ns pulses within 1.6 ps a pass of each other at
+    1.08 V (43.3 against 21.7 ps before), the loop 8.15 ns at 1.08 V (7.92 before), and the crossing
+    218 mV at fast and 245 mV at typical, 1.08 V (186 and 210 before), as XHP's gate loads the
+    previous stage's trip output. The noise tool on the copy (`python3 tools/ring_noise.py --corner
+    typical`, 2026-12-23) gives 4.97 LSB (4.95 before). The shrink-curve bench on the copy at code
+    14 (`SHRINK_CODES=14`, 2026-12-23): the 1.3 ns pulse lives eleven passes, losing 27.5 to 30 ps
+    a pass down to 1.2 ns before it rises, so W_lin with the dac is near 1.25 ns; a is 23.0 ps and
+    the loop 7.44 ns; the settled loss now rises with width, 18 ps at 1.8 ns to 22 ps at 4.8 ns, and
+    drifts up by 2 to 4 ps over the later passes of each slot. Not run on it: a trim. Even at 1.3 ns, 0.3 ns + T0 >= W_lin + 2a still asks T0 near 1.05 ns.
 
 ## a over supply (the stage before item 47)
 
