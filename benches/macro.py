@@ -32,7 +32,7 @@ from gurtick import convert, trimrecord, waves  # noqa: E402
 T_CLK = 4.7e-9          # system clock period of the benches
 EDGE = 50e-12           # source edges
 T_EN = 10e-9            # EN rises here
-K_HIT = 43              # the conversion is timed to CLK edge 43 (about 200 ns, after the wake)
+K_HIT = 43              # the conversion is timed to CLK edge 43, 193 ns after EN, while the wake helpers are on
 T_FIRST_EDGE = 1e-9     # first CLK rising edge
 LONGEST = 4.9e-9        # the longest interval the former gives at a 4.7 ns CLK (the 5 ns rows): HIT 0.2 ns
                         # before the edge it declines, inside the dead zone at every corner (deadzone bench)

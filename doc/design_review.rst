@@ -252,7 +252,8 @@ the revised plan added R24 to R28.
 -------------------------------
 
 The third round reviewed the ring of one starved node a stage, its mismatch and its simulation
-cost, and a reading of the ring row against the kit added R34 to R37.
+cost, and a reading of the ring row against the kit added R34 to R37. A reading of the documents
+against the macro's decks added R38.
 
 .. list-table::
    :header-rows: 1
@@ -281,9 +282,9 @@ cost, and a reading of the ring row against the kit added R34 to R37.
      - R
      - fewer devices a stage (16, and the ring 201); rusage figures in every macro run; the largest
        step checked at half and double
-     - open: about 1.1 s of CPU a ns (README.md); 5 ps steps agree with 10 ps within 0.14 ps a
-       pass and 20 ps steps move the shrink by 2.3 to 2.6 ps, so the step stays at 10 ps (design
-       notes item 48)
+     - open: about 1.1 s of CPU a ns (README.md); on the ring alone at trtol 7, 5 ps steps agree
+       with 10 ps within 0.14 ps a pass and 20 ps steps move the shrink by 2.3 to 2.6 ps, so the
+       step stays at 10 ps; the macro at trtol 1 is not run (design notes item 48)
    * - R32
      - benches reuse each other's runs
      - H
@@ -320,3 +321,8 @@ cost, and a reading of the ring row against the kit added R34 to R37.
        headroom
      - row ring_crossing_hot: 186 mV against 50 (benches/ring_loop.sp at fast, 1.08 V,
        2026-12-23); open
+   * - R38
+     - the documents gave the 4.9 ns error and the trimmed LSB beyond the runs made
+     - R
+     - README.md and signoff/pending narrowed (design notes items 50, 51)
+     - open: unmet after the wake at 4.9 ns and at both temperature ends

@@ -9,8 +9,10 @@ the pulse vanishes. T = n a + Toffset, with a and Toffset from a two-point corre
 The system clock CLK has a period of 3.5 to 4.7 ns.
 
 This is the second circuit: every block exists on transistors, the ring at its planned stage size,
-and the macro converts at typical within 0.5 LSB from 2 to 4.9 ns but not below (the ring's narrowest
-linear width is above the 0.3 ns interval's pulse). Many rows of the specification are not met yet;
+and the macro converts at typical but misses the 1.5 LSB error row at both ends: below 2 ns, where
+the ring's narrowest linear width is above the 0.3 ns interval's pulse, and at 4.9 ns for a
+conversion after the wake. The typical bench's +0.45 LSB at 4.9 ns is for a hit 193 ns after EN,
+while the dac's wake helpers are still on. Many rows of the specification are not met yet;
 signoff/pending lists each one with its figure and reason.
 
 ## Block diagram
@@ -48,8 +50,8 @@ signoff/pending.
 
 | figure | value | limit | run | from |
 |---|---|---|---|---|
-| trim code and LSB a at typical | code 20, a = 25.32 ps (N = 132 at 4 ns, N' = 53 at 2 ns); trials 16, 24, 21 and 22 gave 35.71, 13.61, 22.99 and 19.80 ps | 20 to 30 ps | `make trim CORNER=typical` (2026-12-23, 2 hours wall on 8 cores); slow and fast not run | schematic |
-| conversion error at typical, two-point correction from 4 and 2 ns | +15.15 / +2.5 / 0 / -0.5 / 0 / +0.45 LSB at 0.3 / 1 / 2 / 3 / 4 / 4.9 ns (counts 1, 16, 53, 92, 132, 168); unmet below 2 ns: the 0.3 ns interval's 0.94 ns pulse dies in its first pass, and the stage's W_lin is near 1.6 ns (doc/design-notes.md item 49) | 1.5 LSB | `signoff run signoff/gurtick.toml`, typical bench, CI run on a clean clone, commit c22bd82 (2026-12-23) | schematic and kit-cell transistors |
+| trim code and LSB a at typical | code 20, a = 25.32 ps (N = 132 at 4 ns, N' = 53 at 2 ns); trials 16, 24, 21 and 22 gave 35.71, 13.61, 22.99 and 19.80 ps | 20 to 30 ps | `make trim CORNER=typical` (2026-12-23, 2 hours wall on 8 cores); slow and fast not run. Unmet over temperature: at the trimmed code the LSB falls below 20 ps at -40 C and rises above 30 ps at 105 C (doc/design-notes.md item 50) | schematic |
+| conversion error at typical, two-point correction from 4 and 2 ns | +15.15 / +2.5 / 0 / -0.5 / 0 / +0.45 LSB at 0.3 / 1 / 2 / 3 / 4 / 4.9 ns (counts 1, 16, 53, 92, 132, 168); unmet below 2 ns: the 0.3 ns interval's 0.94 ns pulse dies in its first pass, and the stage's W_lin is near 1.6 ns (doc/design-notes.md item 49). Each conversion is timed to CLK edge 43, 193 ns after EN, while the dac's wake helpers are still on; a conversion after the wake misses 1.5 LSB at 4.9 ns (item 51) | 1.5 LSB | `signoff run signoff/gurtick.toml`, typical bench, CI run on a clean clone, commit c22bd82 (2026-12-23) | schematic and kit-cell transistors |
 | energy of a 4.9 ns conversion at typical | 321.88 pJ: VDDA 282.22, counter front 12.53, ctrl 12.15, reference 14.98; logic share 7.7 % | 400 pJ | typical bench, CI run on a clean clone, commit c22bd82 (2026-12-23) | schematic and kit-cell transistors |
 | conversion time of a 4.9 ns interval, loop delay | 1.260 us, 7.36 ns at code 20 | 3 us at slow (stretch), >= 5.5 ns | as above | schematic |
 | enable to a valid conversion, idle passes, code kept | 151.1 ns (first code 54 against 53 settled), 0 passes, 0 codes changed at typical; slow and fast have no trim code | 200 ns, 0, 0 | wake bench, CI run on a clean clone, commit c22bd82 (2026-12-23) | schematic and kit-cell transistors |
@@ -71,7 +73,7 @@ signoff/pending.
 | logic flow | 0 route violations; setup slack 0.357 / 1.528 ns, hold slack 0.238 / 0.066 ns (slow / fast, 5 % derate, 3.5 ns CLK) | 0, >= 0 | `python3 benches/flow/run.py`, CI run on a clean clone, commit c22bd82 (2026-12-23) | routed layout of the logic |
 | ctrl energy in a 21-pass conversion | 12.15 pJ | (20 pJ budget of the ctrl) | `benches/ctrl_energy.sp` through the typical bench, CI run on a clean clone, commit c22bd82 (2026-12-23) | kit-cell transistors |
 | rms noise at 5 ns, record of 1000 conversions | 4.95 LSB (estimate from .noise: thermal 3.68, trip inverter 1/f 2.62, starvers' 1/f 1.57, output inverter 1/f 1.26 LSB) | 2 LSB (model row) | `make noise` (typical, 2026-12-23) | schematic, .noise estimate |
-| largest time step | 5 ps and 10 ps agree within 0.14 ps a pass; 20 ps moves it by 2.3 to 2.6 ps | 1 ps a pass | ring_loop deck with its `.tran` changed (build/dev, 2026-12-23; doc/design-notes.md item 48) | schematic |
+| largest time step | ring and shrink element alone at trtol 7: 5 ps and 10 ps agree within 0.14 ps a pass, 20 ps moves it by 2.3 to 2.6 ps; the macro's counts move by a few with trtol 1 in place of its xtrtol 7 | 1 ps a pass | ring_loop deck with its `.tran` changed (build/dev, 2026-12-23; doc/design-notes.md item 48); no project bench runs the macro at trtol 1 | schematic |
 
 CI (`.ci/run` on a clean clone with CI set, empty HOME, 8 cores, 2026-12-23): commit c22bd82 took
 43 minutes and ended SIGNOFF OPEN for every configuration; the typical bench's 4.9 ns conversion

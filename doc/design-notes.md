@@ -560,6 +560,10 @@ the supply sweep has not been run on the stage of item 47.
     655 PSP devices of which the dac's 206 and the former's and pass buffer's idle ones still cost
     an evaluation at every step. Merging the dac's binary groups into one device a group in the
     schematic (the unit array kept for the layout) has not been done.
+    That check covers the step at trtol 7 on the ring and shrink element alone. The macro's decks
+    carry `.option xtrtol=7` (tools/synth/cosim_wrap.py); with trtol 1 in its place their counts
+    move by a few. No project bench runs the macro at trtol 1, so the tolerance's share of the
+    macro's error is not measured.
 
 49. **The narrowest width that shrinks linearly (W_lin) is far above 0.3 ns + T0.** The
     shrink-curve bench at codes 19 and 20 (`SHRINK_CODES=19,20 signoff sim signoff/gurtick.toml
@@ -614,6 +618,28 @@ the supply sweep has not been run on the stage of item 47.
     a pass down to 1.2 ns before it rises, so W_lin with the dac is near 1.25 ns; a is 23.0 ps and
     the loop 7.44 ns; the settled loss now rises with width, 18 ps at 1.8 ns to 22 ps at 4.8 ns, and
     drifts up by 2 to 4 ps over the later passes of each slot. Not run on it: a trim. Even at 1.3 ns, 0.3 ns + T0 >= W_lin + 2a still asks T0 near 1.05 ns.
+
+50. **The trimmed LSB leaves 20 to 30 ps at both temperature ends (row lsb_trimmed).** At the
+    trimmed code the LSB falls below 20 ps at -40 C and rises above 30 ps at 105 C. Cause: a is the
+    small difference between the loop's leading- and trailing-edge delays, each set by a starved
+    current mirrored from the constant IREF; the two delays have different temperature
+    coefficients, nothing in the dac or the trim element tracks that difference, and the code is
+    found once at 27 C. This was found in loop decks of the macro's own instances outside the
+    project's benches, which are not in the repository; the project's lsb bench stops itself in CI
+    and has not been run at the temperature extremes, so no project run gives the row's figure.
+    Fix: open; the trim element's or the dac's currents must track the difference over
+    temperature, or the code must follow the temperature.
+
+51. **The 4.9 ns conversion error holds only for a hit during the wake (rows function_typical,
+    error_5ns).** The typical bench times every conversion to CLK edge 43, 193 ns after EN, while
+    the dac's wake helpers are still on (the first 270 to 370 ns). Its +0.45 LSB at 4.9 ns is for
+    that timing; a conversion after the wake misses 1.5 LSB at 4.9 ns. Cause: the loss a pass falls
+    for wide pulses, so the line through the 2 and 4 ns counts overshoots at 4.9 ns. A small shift
+    of the 4 ns count during the wake hides it: one count at 4 ns moves the 4.9 ns error by
+    (4.9 - 2) / 2 = 1.45 LSB. This was found in decks outside the project's benches; no project
+    bench times a conversion after the wake, so the bench's figure stays the only project figure.
+    Fix: open; the shrink must stay linear up to 5 ns, and the typical bench must also time a
+    conversion after the wake.
 
 ## a over supply (the stage before item 47)
 
