@@ -325,4 +325,5 @@ against the macro's decks added R38.
      - the documents gave the 4.9 ns error and the trimmed LSB beyond the runs made
      - R
      - README.md and signoff/pending narrowed (design notes items 50, 51)
-     - open: unmet after the wake at 4.9 ns and at both temperature ends
+     - open: no project bench yet times a hit after the wake or trims and runs a at the
+       temperature ends

@@ -11,9 +11,9 @@ The system clock CLK has a period of 3.5 to 4.7 ns.
 This is the second circuit: every block exists on transistors, the ring at its planned stage size,
 and the macro converts at typical but misses the 1.5 LSB error row at both ends: below 2 ns, where
 the ring's narrowest linear width is above the 0.3 ns interval's pulse, and at 4.9 ns for a
-conversion after the wake. The typical bench's +0.45 LSB at 4.9 ns is for a hit 193 ns after EN,
-while the dac's wake helpers are still on. Many rows of the specification are not met yet;
-signoff/pending lists each one with its figure and reason.
+conversion after the wake. The typical bench's +0.45 LSB at 4.9 ns is for an interval ending at
+CLK edge 43, 193 ns after EN, while the dac's wake helpers are still on. Many rows of the
+specification are not met yet; signoff/pending lists each one with its figure and reason.
 
 ## Block diagram
 

@@ -638,6 +638,14 @@ the supply sweep has not been run on the stage of item 47.
     of the 4 ns count during the wake hides it: one count at 4 ns moves the 4.9 ns error by
     (4.9 - 2) / 2 = 1.45 LSB. This was found in decks outside the project's benches; no project
     bench times a conversion after the wake, so the bench's figure stays the only project figure.
+    The shrink-curve bench at code 20 (CI run on a clean clone of commit 4370f0d, 2026-12-23)
+    shows the fall in part: over passes 8 to 12 its 2.4, 3.6, 4.8 and 5.74 ns slots lose 23.7,
+    23.6, 23.3 and 22.1 ps a pass, while the alternate 1.8, 3, 4.2 and 5.3 ns slots lose 29.2,
+    25.9, 25.8 and 26.5 ps (the alternation of item 49). The typical bench saves PASS, which the
+    pass buffer reshapes, and not the ring's output, so its waveform gives the passes and the loop
+    but not the width pass by pass: the 4.9 ns conversion of that run has INJ 5.54 ns wide,
+    168 PASS pulses and COUNT 168, the loop 7.26 ns between the first two passes, 7.37 ns by the
+    fifth and 7.34 ns after.
     Fix: open; the shrink must stay linear up to 5 ns, and the typical bench must also time a
     conversion after the wake.
 
